@@ -1,0 +1,40 @@
+# strand-tile build
+
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
+XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+BLOCKS := stage
+LEAVES := $(wildcard leaf/*.mag)
+TILE := $(wildcard tile/*.tcl)
+
+.PHONY: all layouts netlists test signoff clean
+
+all: layouts netlists
+
+# Layouts
+layouts: $(BLOCKS:%=build/mag/%.mag)
+
+build/mag/%.mag: blocks/%.tcl $(LEAVES) $(TILE)
+	@mkdir -p build/mag build/gds
+	STRAND_BUILD=$(CURDIR)/build $(MAGIC) blocks/$*.tcl </dev/null > build/mag/$*.log 2>&1 || { tail -40 build/mag/$*.log; exit 1; }
+	@test -f $@ || { echo "no layout written for $*"; tail -40 build/mag/$*.log; exit 1; }
+
+# Netlists
+netlists: $(BLOCKS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: schematics/%.sch schematics/%.sym
+	@mkdir -p build/netlist build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
+	    --tcl 'set undo_type memory; set lvs_netlist 1; set top_is_subckt 1' -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1 \
+	    || { cat build/netlist/$*.log; exit 1; }
+	@test -s $@ || { echo "no netlist written for $*"; cat build/netlist/$*.log; exit 1; }
+
+test:
+	tests/run
+
+signoff: all
+	signoff run signoff/channel.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,188 @@
+# Delay stage layout
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root tile]
+package require strand_tile
+namespace import strand_tile::*
+
+set build [expr {[info exists env(STRAND_BUILD)] ? $env(STRAND_BUILD) : [file join $root build]}]
+file mkdir [file join $build mag] [file join $build gds]
+addpath [file join $root leaf]
+drc off
+
+load stage -force
+
+# Units of each row, as {cell source drain gate}
+set tail_fingers 2
+set pair_pattern {A B B A}
+set pair_nets {A {CS OUTN INP} B {CS OUTP INN}}
+set load_pattern {A B}
+set load_nets {A {VDD OUTN VBIAS} B {VDD OUTP VBIAS}}
+
+# Build the rows
+proc unit_list {pattern nets cell dummy bulk} {
+    set units {}
+    foreach name $pattern {
+        lappend units [concat [list $cell] [dict get $nets $name]]
+    }
+    return [with_dummies $units [list $dummy $bulk $bulk $bulk]]
+}
+
+set tail_units {}
+for {set index 0} {$index < $tail_fingers} {incr index} {
+    lappend tail_units {nfet_w2_l8 TAIL_SOURCE CS TAIL_GATE}
+}
+set tail_units [with_dummies $tail_units {nfet_w2_l8_dummy VSS VSS VSS}]
+set pair_units [unit_list $pair_pattern $pair_nets nfet_w4_l4 nfet_w4_l4_dummy VSS]
+set load_units [unit_list $load_pattern $load_nets pfet_w1_l8 pfet_w1_l8_dummy VDD]
+
+# Check the pair's common centroid
+set pair_cells {}
+foreach unit [lrange $pair_units 1 end-1] {
+    lappend pair_cells [lindex $unit 0]
+}
+set pair_x [row_positions [llength $pair_pattern] [dict get [finger_geometry nfet_w4_l4] pitch]]
+set centres [centroids $pair_pattern $pair_x]
+if {abs([dict get $centres A] - [dict get $centres B]) > 0.005} {
+    error "pair rows are not common-centroid: $centres"
+}
+
+proc cells_of {units} {
+    set cells {}
+    foreach unit $units {
+        lappend cells [lindex $unit 0]
+    }
+    return $cells
+}
+
+set margin 1.0
+set widest [expr {max([row_width [cells_of $tail_units]], [row_width [cells_of $pair_units]], [row_width [cells_of $load_units]])}]
+set inner_width [expr {ceil($widest + 2 * $margin)}]
+
+proc centred_x {units inner_width} {
+    set width [row_width [cells_of $units]]
+    return [on_grid [expr {round(($inner_width - $width) / 2.0 / 0.005) * 0.005}]]
+}
+
+# NMOS region: tail row flipped, pair row above
+set tail_w [dict get [finger_geometry nfet_w2_l8] w]
+set pair_w [dict get [finger_geometry nfet_w4_l4] w]
+set gate_tracks [track_positions {TAIL_GATE} 0.6]
+set gate_top [expr {0.6 + [channel_height 1]}]
+set tail_y [expr {$gate_top + $tail_w + 1.03}]
+set tail_terminals [row $tail_units [centred_x $tail_units $inner_width] $tail_y 1]
+
+set middle_bottom [expr {$tail_y + 0.65}]
+set middle_nets {VSS TAIL_SOURCE CS OUTN OUTP}
+set middle_tracks [track_positions $middle_nets $middle_bottom]
+set middle_top [expr {$middle_bottom + [channel_height [llength $middle_nets]]}]
+set pair_y [expr {$middle_top + 0.65}]
+set pair_terminals [row $pair_units [centred_x $pair_units $inner_width] $pair_y 0]
+
+set input_bottom [expr {$pair_y + $pair_w + 1.03}]
+set input_nets {INP INN}
+set input_tracks [track_positions $input_nets $input_bottom]
+set input_top [expr {$input_bottom + [channel_height [llength $input_nets]]}]
+
+set nmos_ring [guard_ring p 0 0 $inner_width [expr {$input_top + 0.6}]]
+
+# PMOS region: load row above its channel
+set load_w [dict get [finger_geometry pfet_w1_l8] w]
+set gap 2.0
+set pmos_bottom [expr {[lindex [dict get $nmos_ring outer] 3] + $gap + 0.41}]
+set load_channel_bottom [expr {$pmos_bottom + 0.6}]
+set load_nets {VDD OUTN OUTP}
+set load_tracks [track_positions $load_nets $load_channel_bottom]
+set load_channel_top [expr {$load_channel_bottom + [channel_height [llength $load_nets]]}]
+set load_y [expr {$load_channel_top + 0.65}]
+set load_terminals [row $load_units [centred_x $load_units $inner_width] $load_y 0]
+set bias_bottom [expr {$load_y + $load_w + 1.03}]
+set bias_tracks [track_positions {VBIAS} $bias_bottom]
+set bias_top [expr {$bias_bottom + [channel_height 1]}]
+
+set pmos_ring [guard_ring n 0 $pmos_bottom $inner_width [expr {$bias_top + 0.6}]]
+
+# Straps and tracks
+set all_terminals [concat $tail_terminals $pair_terminals]
+set channels [list \
+    [list $tail_terminals $gate_tracks 0.6 $gate_top] \
+    [list $all_terminals $middle_tracks $middle_bottom $middle_top] \
+    [list $pair_terminals $input_tracks $input_bottom $input_top] \
+    [list $load_terminals $load_tracks $load_channel_bottom $load_channel_top] \
+    [list $load_terminals $bias_tracks $bias_bottom $bias_top]]
+
+set extents {}
+foreach channel $channels {
+    lassign $channel terminals tracks bottom top
+    set reach [connect $terminals $tracks $bottom $top]
+    dict for {net y} $tracks {
+        if {![dict exists $reach $net]} {
+            error "track $net has no terminal"
+        }
+        lassign [dict get $reach $net] x1 x2
+        lappend extents [list $net $y $x1 $x2]
+    }
+}
+
+# Bulk tracks reach the rings, output tracks reach the risers
+set left [dict get $nmos_ring left]
+set right [dict get $nmos_ring right]
+set riser_outn [expr {$inner_width - 1.2}]
+set riser_outp [expr {$inner_width - 0.5}]
+set track_boxes [dict create]
+foreach extent $extents {
+    lassign $extent net y x1 x2
+    switch $net {
+        VSS - VDD {
+            set x1 $left
+            set x2 $right
+            via1 $left $y
+            via1 $right $y
+        }
+        OUTN { set x2 [expr {max($x2, $riser_outn)}] }
+        OUTP { set x2 [expr {max($x2, $riser_outp)}] }
+    }
+    track $y $x1 $x2
+    dict lappend track_boxes $net [list $x1 $y $x2]
+}
+
+# Output risers on metal3
+foreach {net x} [list OUTN $riser_outn OUTP $riser_outp] {
+    set low [dict get $middle_tracks $net]
+    set high [dict get $load_tracks $net]
+    via2 $x $low
+    via2 $x $high
+    paint_rect m3 [expr {$x - 0.17}] [expr {$low - 0.17}] [expr {$x + 0.17}] [expr {$high + 0.17}]
+}
+
+# Pins
+set pin_order {INP INN OUTP OUTN VBIAS TAIL_GATE TAIL_SOURCE VDD VSS}
+foreach net {INP INN VBIAS TAIL_GATE TAIL_SOURCE} {
+    lassign [lindex [dict get $track_boxes $net] 0] x1 y x2
+    pin $net m2 $x1 [expr {$y - 0.16}] [expr {$x1 + 0.3}] [expr {$y + 0.16}]
+}
+foreach {net x} [list OUTN $riser_outn OUTP $riser_outp] {
+    set y [expr {([dict get $middle_tracks $net] + [dict get $load_tracks $net]) / 2.0}]
+    pin $net m3 [expr {$x - 0.17}] $y [expr {$x + 0.17}] [expr {$y + 0.3}]
+}
+lassign [dict get $pmos_ring outer] x1 y1 x2 y2
+pin VDD m1 $x1 [expr {$y2 - 0.41}] [expr {$x1 + 1.0}] $y2
+lassign [dict get $nmos_ring outer] x1 y1 x2 y2
+pin VSS m1 $x1 $y1 [expr {$x1 + 1.0}] [expr {$y1 + 0.41}]
+
+# Number the ports in the schematic's order
+set index 1
+foreach net $pin_order {
+    port $net index $index
+    incr index
+}
+
+# Write the views
+select top cell
+puts "stage box: [box values]"
+cd [file join $build mag]
+save stage
+gds write [file join $build gds stage.gds]
+select top cell
+puts "gds feedback: [feedback why]"
+quit -noprompt

@@ -1,0 +1,377 @@
+# strand_tile placement package
+
+package provide strand_tile 0.1
+
+namespace eval strand_tile {
+    namespace export *
+
+    # Drawing constants of the leaf cells, in um
+    variable grid 0.005
+    variable finger_sd 0.45
+    variable finger_gap 0.5
+    variable ring_width 0.41
+    variable ring_pitch 1.0
+    variable nwell_margin 0.35
+    variable track_width 0.32
+    variable track_pitch 0.6
+    variable track_clearance 0.3
+    variable via1_size 0.26
+    variable via2_size 0.28
+    variable m3_width 0.34
+    variable m1_spacing 0.14
+
+    # Leaf cells made of fingers, with their device, width and length
+    variable fingers {
+        nfet_w4_l4       {kind n w 4 l 4 dummy 0}
+        nfet_w4_l4_dummy {kind n w 4 l 4 dummy 1}
+        nfet_w2_l8       {kind n w 2 l 8 dummy 0}
+        nfet_w2_l8_dummy {kind n w 2 l 8 dummy 1}
+        pfet_w1_l8       {kind p w 1 l 8 dummy 0}
+        pfet_w1_l8_dummy {kind p w 1 l 8 dummy 1}
+    }
+}
+
+# Arithmetic
+
+# Round a length to the database grid, failing when it is off the grid
+proc strand_tile::on_grid {value {what value}} {
+    variable grid
+    if {![string is double -strict $value]} {
+        error "$what '$value' is not a number"
+    }
+    set steps [expr {round($value / $grid)}]
+    if {abs($steps * $grid - $value) > 1e-9} {
+        error "$what $value um is off the ${grid} um grid"
+    }
+    return [expr {$steps * $grid}]
+}
+
+# Check a count of units
+proc strand_tile::check_count {count {what count}} {
+    if {![string is integer -strict $count]} {
+        error "$what '$count' is not a whole number"
+    }
+    if {$count < 0} {
+        error "$what $count is negative"
+    }
+    if {$count == 0} {
+        error "$what is zero units"
+    }
+    return $count
+}
+
+# Return the x positions of a row of units on a pitch
+proc strand_tile::row_positions {count pitch {origin 0}} {
+    check_count $count "unit count"
+    set pitch [on_grid $pitch pitch]
+    set origin [on_grid $origin origin]
+    if {$pitch <= 0} {
+        error "pitch $pitch um must be positive"
+    }
+    set positions {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend positions [format %.3f [expr {$origin + $index * $pitch}]]
+    }
+    return $positions
+}
+
+# Put a dummy at each end of a row
+proc strand_tile::with_dummies {units dummy} {
+    if {[llength $units] == 0} {
+        error "row has zero units"
+    }
+    return [concat [list $dummy] $units [list $dummy]]
+}
+
+# Return the centroid of each device in a row of unit names
+proc strand_tile::centroids {names positions} {
+    if {[llength $names] != [llength $positions]} {
+        error "[llength $names] names for [llength $positions] positions"
+    }
+    set sums [dict create]
+    foreach name $names position $positions {
+        dict lappend sums $name $position
+    }
+    set result [dict create]
+    dict for {name list} $sums {
+        set total 0.0
+        foreach position $list {
+            set total [expr {$total + $position}]
+        }
+        dict set result $name [expr {$total / [llength $list]}]
+    }
+    return $result
+}
+
+# Geometry of a finger cell, relative to its origin
+proc strand_tile::finger_geometry {cell} {
+    variable fingers
+    variable finger_sd
+    variable finger_gap
+    if {![dict exists $fingers $cell]} {
+        error "no finger cell named '$cell'"
+    }
+    set info [dict get $fingers $cell]
+    set width [dict get $info w]
+    set length [dict get $info l]
+    set left [expr {$finger_gap / 2.0}]
+    set gate_left [expr {$left + $finger_sd}]
+    set gate_right [expr {$gate_left + $length}]
+    dict set info pitch [format %.3f [expr {2 * $finger_sd + $length + $finger_gap}]]
+    dict set info S [format %.3f [expr {$left + 0.225}]]
+    dict set info D [format %.3f [expr {$gate_right + 0.225}]]
+    dict set info G [format %.3f [expr {($gate_left + $gate_right) / 2.0}]]
+    dict set info pad_low {-0.65 -0.30}
+    dict set info pad_high [list [format %.3f [expr {$width + 0.70}]] [format %.3f [expr {$width + 1.03}]]]
+    return $info
+}
+
+# Width of a row of finger cells
+proc strand_tile::row_width {cells} {
+    set total 0.0
+    foreach cell $cells {
+        set total [expr {$total + [dict get [finger_geometry $cell] pitch]}]
+    }
+    return [format %.3f $total]
+}
+
+# Number of straight pieces along each side of a guard ring
+proc strand_tile::ring_counts {width height} {
+    variable ring_pitch
+    foreach {value what} [list $width width $height height] {
+        if {![string is double -strict $value]} {
+            error "ring $what '$value' is not a number"
+        }
+        if {$value <= 0} {
+            error "ring $what $value um must be positive"
+        }
+    }
+    set across [expr {int(ceil($width / $ring_pitch - 1e-9))}]
+    set up [expr {int(ceil($height / $ring_pitch - 1e-9))}]
+    return [list $across $up]
+}
+
+# Y centres of a channel's tracks, from its lower edge upwards
+proc strand_tile::track_positions {nets bottom} {
+    variable track_pitch
+    variable track_width
+    variable track_clearance
+    if {[llength $nets] == 0} {
+        error "channel has no tracks"
+    }
+    if {[llength [lsort -unique $nets]] != [llength $nets]} {
+        error "channel lists a net twice: $nets"
+    }
+    set bottom [on_grid $bottom "channel bottom"]
+    set result [dict create]
+    set y [expr {$bottom + $track_clearance + $track_width / 2.0}]
+    foreach net $nets {
+        dict set result $net [format %.3f $y]
+        set y [expr {$y + $track_pitch}]
+    }
+    return $result
+}
+
+# Height of a channel of tracks with its clearances
+proc strand_tile::channel_height {count} {
+    variable track_pitch
+    variable track_width
+    variable track_clearance
+    check_count $count "track count"
+    return [format %.3f [expr {2 * $track_clearance + $track_width + ($count - 1) * $track_pitch}]]
+}
+
+# Fail when two vertical straps of different nets come too close
+proc strand_tile::check_straps {straps} {
+    variable m1_spacing
+    set count [llength $straps]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $straps $i] net_a x1a y1a x2a y2a
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $straps $j] net_b x1b y1b x2b y2b
+            if {$net_a eq $net_b} {
+                continue
+            }
+            set apart_x [expr {max($x1b - $x2a, $x1a - $x2b)}]
+            set apart_y [expr {max($y1b - $y2a, $y1a - $y2b)}]
+            if {$apart_x < $m1_spacing - 1e-9 && $apart_y < $m1_spacing - 1e-9} {
+                error "straps of $net_a and $net_b are closer than $m1_spacing um near x = $x1a"
+            }
+        }
+    }
+    return $count
+}
+
+# Drawing in Magic
+
+proc strand_tile::paint_rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Place a cell with its origin at x y, flipped upside down when asked
+proc strand_tile::place {cell x y {flip 0}} {
+    set x [on_grid $x "x of $cell"]
+    set y [on_grid $y "y of $cell"]
+    box values ${x}um ${y}um ${x}um ${y}um
+    if {$flip} {
+        getcell $cell v child 0 0
+    } else {
+        getcell $cell child 0 0
+    }
+}
+
+# Place a row of finger cells and return their terminals
+#
+# Each unit is {cell source drain gate}. A flipped row has its source and
+# drain pads on top and its gate pads below.
+proc strand_tile::row {units x0 y0 {flip 0}} {
+    set terminals {}
+    set x $x0
+    foreach unit $units {
+        lassign $unit cell source drain gate
+        set info [finger_geometry $cell]
+        place $cell $x $y0 $flip
+        set low [dict get $info pad_low]
+        set high [dict get $info pad_high]
+        if {$flip} {
+            set low [list [expr {$y0 - [lindex $low 1]}] [expr {$y0 - [lindex $low 0]}]]
+            set high [list [expr {$y0 - [lindex $high 1]}] [expr {$y0 - [lindex $high 0]}]]
+        } else {
+            set low [list [expr {$y0 + [lindex $low 0]}] [expr {$y0 + [lindex $low 1]}]]
+            set high [list [expr {$y0 + [lindex $high 0]}] [expr {$y0 + [lindex $high 1]}]]
+        }
+        set sd_side [expr {$flip ? "top" : "bottom"}]
+        set gate_side [expr {$flip ? "bottom" : "top"}]
+        lappend terminals [list $source [expr {$x + [dict get $info S]}] {*}$low $sd_side]
+        lappend terminals [list $drain [expr {$x + [dict get $info D]}] {*}$low $sd_side]
+        lappend terminals [list $gate [expr {$x + [dict get $info G]}] {*}$high $gate_side]
+        set x [expr {$x + [dict get $info pitch]}]
+    }
+    return $terminals
+}
+
+# Draw a via1 centred on x y
+proc strand_tile::via1 {x y} {
+    variable via1_size
+    set half [expr {$via1_size / 2.0}]
+    paint_rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Draw a via2 centred on x y
+proc strand_tile::via2 {x y} {
+    variable via2_size
+    set half [expr {$via2_size / 2.0}]
+    paint_rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Connect terminals to the horizontal metal2 tracks of a channel
+#
+# tracks is a dict of net and y centre. Terminals on a side facing the
+# channel and on a listed net get a metal1 strap and a via1. Returns the
+# x extent of each track's vias.
+proc strand_tile::connect {terminals tracks channel_bottom channel_top} {
+    variable track_width
+    set half_strap 0.14
+    set over [expr {$track_width / 2.0}]
+    set straps {}
+    set reach [dict create]
+    foreach terminal $terminals {
+        lassign $terminal net x y1 y2 side
+        if {![dict exists $tracks $net]} {
+            continue
+        }
+        if {$side eq "top" && $y2 <= $channel_bottom + 1e-9} {
+            set y [dict get $tracks $net]
+            lappend straps [list $net [expr {$x - $half_strap}] $y1 [expr {$x + $half_strap}] [expr {$y + $over}]]
+        } elseif {$side eq "bottom" && $y1 >= $channel_top - 1e-9} {
+            set y [dict get $tracks $net]
+            lappend straps [list $net [expr {$x - $half_strap}] [expr {$y - $over}] [expr {$x + $half_strap}] $y2]
+        } else {
+            continue
+        }
+        dict lappend reach $net $x
+    }
+    check_straps $straps
+    foreach strap $straps {
+        lassign $strap net x1 y1 x2 y2
+        paint_rect m1 $x1 $y1 $x2 $y2
+        via1 [expr {($x1 + $x2) / 2.0}] [dict get $tracks $net]
+    }
+    set extents [dict create]
+    dict for {net list} $reach {
+        set sorted [lsort -real $list]
+        dict set extents $net [list [lindex $sorted 0] [lindex $sorted end]]
+    }
+    return $extents
+}
+
+# Draw a metal2 track from x1 to x2 at its y centre
+proc strand_tile::track {y x1 x2} {
+    variable track_width
+    set half [expr {$track_width / 2.0}]
+    set left [expr {min($x1, $x2) - 0.2}]
+    set right [expr {max($x1, $x2) + 0.2}]
+    paint_rect m2 $left [expr {$y - $half}] $right [expr {$y + $half}]
+}
+
+# Label a port on a layer over a box
+proc strand_tile::pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    select clear
+    select area label
+    port make
+    select clear
+}
+
+# Close a guard ring around an inner rectangle
+#
+# kind is p (p+ on VSS) or n (n+ in n-well on VDD). The inner rectangle
+# grows to a whole number of pieces. Returns a dict of the ring's inner
+# and outer boxes and the centre lines of its four sides.
+proc strand_tile::guard_ring {kind llx lly urx ury} {
+    variable ring_width
+    variable ring_pitch
+    variable nwell_margin
+    if {$kind ni {p n}} {
+        error "guard ring kind '$kind' is neither p nor n"
+    }
+    set llx [on_grid $llx "ring x"]
+    set lly [on_grid $lly "ring y"]
+    lassign [ring_counts [expr {$urx - $llx}] [expr {$ury - $lly}]] across up
+    set urx [expr {$llx + $across * $ring_pitch}]
+    set ury [expr {$lly + $up * $ring_pitch}]
+    set w $ring_width
+
+    # Corners
+    place ring_${kind}_c [expr {$llx - $w}] [expr {$lly - $w}]
+    place ring_${kind}_c $urx [expr {$lly - $w}]
+    place ring_${kind}_c [expr {$llx - $w}] $ury
+    place ring_${kind}_c $urx $ury
+
+    # Straight pieces
+    for {set index 0} {$index < $across} {incr index} {
+        set x [expr {$llx + $index * $ring_pitch}]
+        place ring_${kind}_h $x [expr {$lly - $w}]
+        place ring_${kind}_h $x $ury
+    }
+    for {set index 0} {$index < $up} {incr index} {
+        set y [expr {$lly + $index * $ring_pitch}]
+        place ring_${kind}_v [expr {$llx - $w}] $y
+        place ring_${kind}_v $urx $y
+    }
+
+    # Fill the n-well inside an n+ ring
+    if {$kind eq "n"} {
+        set margin [expr {$w + $nwell_margin}]
+        paint_rect nwell [expr {$llx - $margin}] [expr {$lly - $margin}] [expr {$urx + $margin}] [expr {$ury + $margin}]
+    }
+
+    set half [expr {$w / 2.0}]
+    return [dict create \
+        inner [list $llx $lly $urx $ury] \
+        outer [list [expr {$llx - $w}] [expr {$lly - $w}] [expr {$urx + $w}] [expr {$ury + $w}]] \
+        left [expr {$llx - $half}] right [expr {$urx + $half}] \
+        bottom [expr {$lly - $half}] top [expr {$ury + $half}]]
+}
