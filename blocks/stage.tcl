@@ -16,7 +16,7 @@ load stage -force
 set tail_fingers 2
 set pair_pattern {A B B A}
 set pair_nets {A {CS OUTN INP} B {CS OUTP INN}}
-set load_pattern {A B}
+set load_pattern {B A}
 set load_nets {A {VDD OUTN VBIAS} B {VDD OUTP VBIAS}}
 
 # Build the rows
@@ -73,14 +73,14 @@ set tail_y [expr {$gate_top + $tail_w + 1.03}]
 set tail_terminals [row $tail_units [centred_x $tail_units $inner_width] $tail_y 1]
 
 set middle_bottom [expr {$tail_y + 0.65}]
-set middle_nets {VSS TAIL_SOURCE CS OUTN OUTP}
+set middle_nets {TAIL_SOURCE CS OUTN VSS OUTP}
 set middle_tracks [track_positions $middle_nets $middle_bottom]
 set middle_top [expr {$middle_bottom + [channel_height [llength $middle_nets]]}]
 set pair_y [expr {$middle_top + 0.65}]
 set pair_terminals [row $pair_units [centred_x $pair_units $inner_width] $pair_y 0]
 
 set input_bottom [expr {$pair_y + $pair_w + 1.03}]
-set input_nets {INP INN}
+set input_nets {INP VSS INN}
 set input_tracks [track_positions $input_nets $input_bottom]
 set input_top [expr {$input_bottom + [channel_height [llength $input_nets]]}]
 
@@ -91,7 +91,7 @@ set load_w [dict get [finger_geometry pfet_w1_l8] w]
 set gap 2.0
 set pmos_bottom [expr {[lindex [dict get $nmos_ring outer] 3] + $gap + 0.41}]
 set load_channel_bottom [expr {$pmos_bottom + 0.6}]
-set load_nets {VDD OUTN OUTP}
+set load_nets {OUTN VDD OUTP}
 set load_tracks [track_positions $load_nets $load_channel_bottom]
 set load_channel_top [expr {$load_channel_bottom + [channel_height [llength $load_nets]]}]
 set load_y [expr {$load_channel_top + 0.65}]
@@ -116,19 +116,43 @@ foreach channel $channels {
     lassign $channel terminals tracks bottom top
     set reach [connect $terminals $tracks $bottom $top]
     dict for {net y} $tracks {
-        if {![dict exists $reach $net]} {
+        if {[dict exists $reach $net]} {
+            lassign [dict get $reach $net] x1 x2
+        } elseif {$net in {VSS VDD}} {
+            lassign {0 0} x1 x2
+        } else {
             error "track $net has no terminal"
         }
-        lassign [dict get $reach $net] x1 x2
         lappend extents [list $net $y $x1 $x2]
     }
+}
+
+# Output risers beside each load drain, inside the pair's track span
+set middle_reach [dict create]
+set load_reach [dict create]
+foreach extent $extents {
+    lassign $extent net y x1 x2
+    if {$y == [dict get $middle_tracks OUTN] || $y == [dict get $middle_tracks OUTP]} {
+        dict set middle_reach $net [list $x1 $x2]
+    }
+    if {$net in {OUTN OUTP} && $y == [dict get $load_tracks $net]} {
+        dict set load_reach $net [list $x1 $x2]
+    }
+}
+set risers [dict create]
+foreach net {OUTN OUTP} {
+    lassign [dict get $middle_reach $net] low high
+    set drain [lindex [dict get $load_reach $net] 0]
+    set x [expr {$drain + 0.6 <= $high ? $drain + 0.6 : $drain - 0.6}]
+    if {$x < $low || $x > $high} {
+        error "no place for the $net riser inside the pair's track span"
+    }
+    dict set risers $net $x
 }
 
 # Bulk tracks reach the rings, output tracks reach the risers
 set left [dict get $nmos_ring left]
 set right [dict get $nmos_ring right]
-set riser_outn [expr {$inner_width - 1.2}]
-set riser_outp [expr {$inner_width - 0.5}]
 set track_boxes [dict create]
 foreach extent $extents {
     lassign $extent net y x1 x2
@@ -139,15 +163,17 @@ foreach extent $extents {
             via1 $left $y
             via1 $right $y
         }
-        OUTN { set x2 [expr {max($x2, $riser_outn)}] }
-        OUTP { set x2 [expr {max($x2, $riser_outp)}] }
+        OUTN - OUTP {
+            set x1 [expr {min($x1, [dict get $risers $net])}]
+            set x2 [expr {max($x2, [dict get $risers $net])}]
+        }
     }
     track $y $x1 $x2
     dict lappend track_boxes $net [list $x1 $y $x2]
 }
 
 # Output risers on metal3
-foreach {net x} [list OUTN $riser_outn OUTP $riser_outp] {
+dict for {net x} $risers {
     set low [dict get $middle_tracks $net]
     set high [dict get $load_tracks $net]
     via2 $x $low
@@ -161,7 +187,7 @@ foreach net {INP INN VBIAS TAIL_GATE TAIL_SOURCE} {
     lassign [lindex [dict get $track_boxes $net] 0] x1 y x2
     pin $net m2 $x1 [expr {$y - 0.16}] [expr {$x1 + 0.3}] [expr {$y + 0.16}]
 }
-foreach {net x} [list OUTN $riser_outn OUTP $riser_outp] {
+dict for {net x} $risers {
     set y [expr {([dict get $middle_tracks $net] + [dict get $load_tracks $net]) / 2.0}]
     pin $net m3 [expr {$x - 0.17}] $y [expr {$x + 0.17}] [expr {$y + 0.3}]
 }
