@@ -8,7 +8,7 @@ BLOCKS := stage
 LEAVES := $(wildcard leaf/*.mag)
 TILE := $(wildcard tile/*.tcl)
 
-.PHONY: all layouts netlists test signoff clean
+.PHONY: all layouts netlists test signoff step-check clean
 
 all: layouts netlists
 
@@ -38,3 +38,10 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Simulator error at half the step (design review DR-8)
+SIM_DIR := build/signoff/channel.sim
+step-check: all
+	signoff sim signoff/channel.toml ring4 --corner tt
+	signoff sim signoff/channel.toml ring4_fine --corner tt
+	python3 benches/step_check.py $(SIM_DIR).ring4/spec/ring4/tt/post.log $(SIM_DIR).ring4_fine/spec/ring4_fine/tt/post.log

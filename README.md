@@ -1,0 +1,33 @@
+# strand-tile
+
+strand-tile is a Magic Tcl library that tiles hand-drawn SKY130 5 V leaf cells (nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po) into matched layout primitives: common-centroid rows, ratioed mirrors, unit arrays with dummies and closed guard rings. With it the project builds one channel of an ECG/EEG readout on a 3.3 V supply: a degenerated transconductor driving the tails of two four-stage differential ring VCOs, with a bias mirror.
+
+This release holds the delay stage of the rings, taken through DRC, LVS and RC extraction. The rest of the channel is listed in `signoff/pending`.
+
+## Set-up and commands
+
+You need the SKY130 PDK in `$PDK_ROOT` (sky130A), Magic, netgen, xschem, ngspice, Tcl 8.6, Python 3 and GNU make. The sign-off tool `signoff` must be on your PATH, because the project's sign-off is its run. Two commands do all the work on a fresh machine:
+
+| command | what it does |
+|---|---|
+| `make signoff` | builds every layout (.mag and GDS) and netlist into `build/`, then runs `signoff run signoff/channel.toml` |
+| `make test` | runs the project's own tests and ends with a line `N passed, N failed` |
+
+Only the last line `SIGNOFF PASS` of a `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
+
+`make` alone builds the layouts and netlists. `make step-check` simulates the extracted ring of four stages at the normal and at half the time step and compares the two frequencies.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| leaf/ | hand-drawn Magic leaf cells: unit fingers, dummies, taps and guard-ring pieces |
+| tile/ | the `strand_tile` Tcl package, loaded with `package require strand_tile` |
+| blocks/ | Magic build scripts of the blocks |
+| schematics/ | xschem schematics and symbols |
+| benches/ | ngspice decks and their post-processing scripts |
+| signoff/ | the sign-off configuration, the copied limits and the pending list |
+| docs/ | block notes and the design review table |
+| tests/ | tests of the project's own code, with their inputs in tests/cases/ and planted faults in tests/faults/ |
+
+The specification is `signoff/channel.limits.toml`, copied unchanged from the project's locked limits. CI runs `.ci/run`, which installs what it needs, runs `make test`, prints the pending list and runs the sign-off.
