@@ -65,9 +65,9 @@ def main(argv=None):
     print(f"fine {arguments.name} = {fine:.9g}")
     print(f"step_error_pct = {error:.6f}")
     if error > arguments.limit_pct:
-        print(f"FAIL: the two steps differ by {error:.6f}%, more than {arguments.limit_pct}%")
+        print(f"step check failed: the two steps differ by {error:.6f}%, more than {arguments.limit_pct}%")
         return 1
-    print(f"PASS: the two steps agree within {arguments.limit_pct}%")
+    print(f"step check passed: the two steps agree within {arguments.limit_pct}%")
     return 0
 
 

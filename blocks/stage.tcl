@@ -37,10 +37,6 @@ set pair_units [unit_list $pair_pattern $pair_nets nfet_w4_l4 nfet_w4_l4_dummy V
 set load_units [unit_list $load_pattern $load_nets pfet_w1_l8 pfet_w1_l8_dummy VDD]
 
 # Check the pair's common centroid
-set pair_cells {}
-foreach unit [lrange $pair_units 1 end-1] {
-    lappend pair_cells [lindex $unit 0]
-}
 set pair_x [row_positions [llength $pair_pattern] [dict get [finger_geometry nfet_w4_l4] pitch]]
 set centres [centroids $pair_pattern $pair_x]
 if {abs([dict get $centres A] - [dict get $centres B]) > 0.005} {
@@ -105,16 +101,18 @@ set pmos_ring [guard_ring n 0 $pmos_bottom $inner_width [expr {$bias_top + 0.6}]
 # Straps and tracks
 set all_terminals [concat $tail_terminals $pair_terminals]
 set channels [list \
-    [list $tail_terminals $gate_tracks 0.6 $gate_top] \
-    [list $all_terminals $middle_tracks $middle_bottom $middle_top] \
-    [list $pair_terminals $input_tracks $input_bottom $input_top] \
-    [list $load_terminals $load_tracks $load_channel_bottom $load_channel_top] \
-    [list $load_terminals $bias_tracks $bias_bottom $bias_top]]
+    gate [list $tail_terminals $gate_tracks 0.6 $gate_top] \
+    middle [list $all_terminals $middle_tracks $middle_bottom $middle_top] \
+    input [list $pair_terminals $input_tracks $input_bottom $input_top] \
+    load [list $load_terminals $load_tracks $load_channel_bottom $load_channel_top] \
+    bias [list $load_terminals $bias_tracks $bias_bottom $bias_top]]
 
 set extents {}
-foreach channel $channels {
+set reaches [dict create]
+foreach {name channel} $channels {
     lassign $channel terminals tracks bottom top
     set reach [connect $terminals $tracks $bottom $top]
+    dict set reaches $name $reach
     dict for {net y} $tracks {
         if {[dict exists $reach $net]} {
             lassign [dict get $reach $net] x1 x2
@@ -128,21 +126,10 @@ foreach channel $channels {
 }
 
 # Output risers beside each load drain, inside the pair's track span
-set middle_reach [dict create]
-set load_reach [dict create]
-foreach extent $extents {
-    lassign $extent net y x1 x2
-    if {$y == [dict get $middle_tracks OUTN] || $y == [dict get $middle_tracks OUTP]} {
-        dict set middle_reach $net [list $x1 $x2]
-    }
-    if {$net in {OUTN OUTP} && $y == [dict get $load_tracks $net]} {
-        dict set load_reach $net [list $x1 $x2]
-    }
-}
 set risers [dict create]
 foreach net {OUTN OUTP} {
-    lassign [dict get $middle_reach $net] low high
-    set drain [lindex [dict get $load_reach $net] 0]
+    lassign [dict get $reaches middle $net] low high
+    set drain [lindex [dict get $reaches load $net] 0]
     set x [expr {$drain + 0.6 <= $high ? $drain + 0.6 : $drain - 0.6}]
     if {$x < $low || $x > $high} {
         error "no place for the $net riser inside the pair's track span"
@@ -209,6 +196,4 @@ puts "stage box: [box values]"
 cd [file join $build mag]
 save stage
 gds write [file join $build gds stage.gds]
-select top cell
-puts "gds feedback: [feedback why]"
 quit -noprompt

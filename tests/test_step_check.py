@@ -65,7 +65,7 @@ class ExtractedRingTests(unittest.TestCase):
         run = subprocess.run(["make", "-s", "step-check"], cwd=ROOT, capture_output=True, text=True)
         print(run.stdout[-2000:], flush=True)
         self.assertEqual(run.returncode, 0, run.stderr[-2000:])
-        self.assertIn("PASS: the two steps agree", run.stdout)
+        self.assertIn("step check passed: the two steps agree", run.stdout)
 
 
 if __name__ == "__main__":
