@@ -39,7 +39,7 @@ signoff: all
 clean:
 	rm -rf build
 
-# Simulator error at half the step (design review DR-8)
+# Ring frequency at half the step
 SIM_DIR := build/signoff/channel.sim
 step-check: all
 	signoff sim signoff/channel.toml ring4 --corner tt
