@@ -15,7 +15,7 @@ You need the SKY130 PDK in `$PDK_ROOT` (sky130A), Magic, netgen, xschem, ngspice
 
 Only the last line `SIGNOFF PASS` of a `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
 
-`make` alone builds the layouts and netlists. `make step-check` simulates the extracted ring of four stages at the normal and at half the time step and compares the two frequencies.
+`make` alone builds the layouts and netlists. `make step-check` simulates the extracted ring of four stages at the normal and at half the time step and compares the two frequencies. `benches/review/run.sh` repeats the schematic studies behind the second review of the plan (see `docs/review.md`).
 
 ## Folders
 
