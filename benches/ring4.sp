@@ -5,7 +5,7 @@ Four stages in a ring
 .control
 set num_threads=1
 option interp
-tran 0.5n 6u
+tran 0.5n 6u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata ring4.txt v(a4p) v(a4n) v(a1p) v(a1n)

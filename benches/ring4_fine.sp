@@ -6,7 +6,7 @@ Four stages in a ring at half the step
 set num_threads=1
 option interp
 option reltol=1e-5
-tran 0.25n 6u
+tran 0.25n 6u 0 0.25n
 set wr_singlescale
 set wr_vecnames
 wrdata ring4.txt v(a4p) v(a4n) v(a1p) v(a1n)

@@ -22,6 +22,7 @@ def ring_figures(corner):
     return {name: float(value) for name, value in FIGURE.findall(lines[0])}
 
 
+# The step check runs the same bench at tt and fails when the ring does not run
 class ExtractedRingCornerTests(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
@@ -37,9 +38,6 @@ class ExtractedRingCornerTests(unittest.TestCase):
             self.assertIn(name, figures)
         self.assertGreater(figures["f_mhz"], 0, f"the ring does not oscillate at {corner}")
         self.assertEqual(figures["f_mhz"], figures["f_stage1_mhz"])
-
-    def test_tt(self):
-        self.check_corner("tt")
 
     def test_ss_cold(self):
         self.check_corner("ss_cold")

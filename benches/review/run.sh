@@ -16,7 +16,11 @@ deck() {
 
 # Run one deck and keep its printed figures
 simulate() {
-    ngspice -b "$work/$1.sp" > "$work/$1.log" 2>&1
+    if ! ngspice -b "$work/$1.sp" > "$work/$1.log" 2>&1; then
+        tail -5 "$work/$1.log"
+        echo "$1 failed: ngspice exited with an error"
+        exit 1
+    fi
     if grep -q -i "^error" "$work/$1.log"; then
         grep -i "^error" "$work/$1.log" | head -5
         echo "$1 failed"
@@ -24,9 +28,13 @@ simulate() {
     fi
 }
 
-# Read one figure from a log
+# Read one figure from a log, failing when it is missing or not a number
 figure() {
-    awk -v name="$2" '$1 == name && $2 == "=" {value = $3} END {print value}' "$work/$1.log"
+    value=$(awk -v name="$2" '$1 == name && $2 == "=" {value = $3} END {print value}' "$work/$1.log")
+    case "$value" in
+        ""|*[!0-9eE.+-]*) echo "$1: no number for $2 (read '$value')" >&2; exit 1 ;;
+    esac
+    echo "$value"
 }
 
 echo "case 1: two rings pulled through a coupling capacitor (tt, about 1 minute)"
