@@ -18,7 +18,7 @@ This table follows each finding of the design review of the channel plan to the 
 | DR-10, the enable restarted the bias chain | The startup bench on the extracted channel is not built. | open, with the channel |
 | DR-11, mismatch budget on the pair instead of the current path | The stage's tail device and each pair device have 32 um2 of gate. The sigma allocation table and the ring_mismatch samples are not built. | open, with the sizing notes and the centre bench |
 | DR-12, linearity spent on the ring | The tuning bench is not built. | open, with the transconductor and channel |
-| DR-13, CI could not finish in 60 minutes | `.ci/run` on a clean clone under `taskset -c 0,1` took 2 minutes 30 seconds for this release, with 90 tests and the sign-off run. The channel's benches will need the run-count table of the plan. | covered for this release |
+| DR-13, CI could not finish in 60 minutes | `.ci/run` on a clean clone under `taskset -c 0,1` took 2 minutes 25 seconds for this release, with 89 tests and the sign-off run. The channel's benches will need the run-count table of the plan. | covered for this release |
 
 ## Second review
 
