@@ -5,6 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 BLOCKS := stage
+SCHEMATICS := stage ring
 LEAVES := $(wildcard leaf/*.mag)
 TILE := $(wildcard tile/*.tcl)
 
@@ -21,12 +22,15 @@ build/mag/%.mag: blocks/%.tcl $(LEAVES) $(TILE)
 	@test -f $@ || { echo "no layout written for $*"; tail -40 build/mag/$*.log; exit 1; }
 
 # Netlists
-netlists: $(BLOCKS:%=build/netlist/%.spice)
+netlists: $(SCHEMATICS:%=build/netlist/%.spice)
+
+# The ring's schematic uses the stage symbol
+build/netlist/ring.spice: schematics/stage.sch schematics/stage.sym
 
 build/netlist/%.spice: schematics/%.sch schematics/%.sym
 	@mkdir -p build/netlist build/xschem-home/.xschem
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
-	    --tcl 'set undo_type memory; set lvs_netlist 1; set top_is_subckt 1' -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1 \
+	    --tcl 'set undo_type memory; set lvs_netlist 1; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/schematics' -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1 \
 	    || { cat build/netlist/$*.log; exit 1; }
 	@test -s $@ || { echo "no netlist written for $*"; cat build/netlist/$*.log; exit 1; }
 

@@ -1,0 +1,265 @@
+v {xschem version=3.4.7 file_version=1.2
+* Ring of four delay stages
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Ring of four delay stages} -300 -360 0 0 0.5 0.5 {}
+T {feedback crossed at stage 1} -300 -300 0 0 0.3 0.3 {}
+T {tail switches} -300 250 0 0 0.3 0.3 {}
+T {replica and its mirror device} 1500 -300 0 0 0.3 0.3 {}
+T {enable inverter} 1500 250 0 0 0.3 0.3 {}
+T {N pull-downs and P balance devices} -300 550 0 0 0.3 0.3 {}
+C {devices/opin.sym} -600 -300 0 0 {name=p1 lab=OUTP}
+C {devices/opin.sym} -600 -260 0 0 {name=p2 lab=OUTN}
+C {devices/ipin.sym} -660 -220 0 0 {name=p3 lab=EN}
+C {devices/ipin.sym} -660 -180 0 0 {name=p4 lab=TAIL_GATE}
+C {devices/opin.sym} -600 -140 0 0 {name=p5 lab=VBIAS}
+C {devices/iopin.sym} -600 -100 0 0 {name=p6 lab=VDD}
+C {devices/iopin.sym} -600 -60 0 0 {name=p7 lab=VSS}
+C {stage.sym} 0 0 0 0 {name=x1}
+C {devices/lab_pin.sym} -100 -20 0 0 {name=p10 lab=OUTN}
+C {devices/lab_pin.sym} -100 20 0 0 {name=p11 lab=OUTP}
+C {devices/lab_pin.sym} 100 -20 0 1 {name=p12 lab=S1P}
+C {devices/lab_pin.sym} 100 20 0 1 {name=p13 lab=S1N}
+C {devices/lab_pin.sym} -100 -60 0 0 {name=p14 lab=VBIAS}
+C {devices/lab_pin.sym} -100 60 0 0 {name=p15 lab=TAIL_GATE}
+C {devices/lab_pin.sym} -40 100 0 0 {name=p16 lab=T1}
+C {devices/lab_pin.sym} 0 -100 0 1 {name=p17 lab=VDD}
+C {devices/lab_pin.sym} 40 100 0 1 {name=p18 lab=VSS}
+C {stage.sym} 400 0 0 0 {name=x2}
+C {devices/lab_pin.sym} 300 -20 0 0 {name=p19 lab=S1P}
+C {devices/lab_pin.sym} 300 20 0 0 {name=p20 lab=S1N}
+C {devices/lab_pin.sym} 500 -20 0 1 {name=p21 lab=S2P}
+C {devices/lab_pin.sym} 500 20 0 1 {name=p22 lab=S2N}
+C {devices/lab_pin.sym} 300 -60 0 0 {name=p23 lab=VBIAS}
+C {devices/lab_pin.sym} 300 60 0 0 {name=p24 lab=TAIL_GATE}
+C {devices/lab_pin.sym} 360 100 0 0 {name=p25 lab=T2}
+C {devices/lab_pin.sym} 400 -100 0 1 {name=p26 lab=VDD}
+C {devices/lab_pin.sym} 440 100 0 1 {name=p27 lab=VSS}
+C {stage.sym} 800 0 0 0 {name=x3}
+C {devices/lab_pin.sym} 700 -20 0 0 {name=p28 lab=S2P}
+C {devices/lab_pin.sym} 700 20 0 0 {name=p29 lab=S2N}
+C {devices/lab_pin.sym} 900 -20 0 1 {name=p30 lab=S3P}
+C {devices/lab_pin.sym} 900 20 0 1 {name=p31 lab=S3N}
+C {devices/lab_pin.sym} 700 -60 0 0 {name=p32 lab=VBIAS}
+C {devices/lab_pin.sym} 700 60 0 0 {name=p33 lab=TAIL_GATE}
+C {devices/lab_pin.sym} 760 100 0 0 {name=p34 lab=T3}
+C {devices/lab_pin.sym} 800 -100 0 1 {name=p35 lab=VDD}
+C {devices/lab_pin.sym} 840 100 0 1 {name=p36 lab=VSS}
+C {stage.sym} 1200 0 0 0 {name=x4}
+C {devices/lab_pin.sym} 1100 -20 0 0 {name=p37 lab=S3P}
+C {devices/lab_pin.sym} 1100 20 0 0 {name=p38 lab=S3N}
+C {devices/lab_pin.sym} 1300 -20 0 1 {name=p39 lab=OUTP}
+C {devices/lab_pin.sym} 1300 20 0 1 {name=p40 lab=OUTN}
+C {devices/lab_pin.sym} 1100 -60 0 0 {name=p41 lab=VBIAS}
+C {devices/lab_pin.sym} 1100 60 0 0 {name=p42 lab=TAIL_GATE}
+C {devices/lab_pin.sym} 1160 100 0 0 {name=p43 lab=T4}
+C {devices/lab_pin.sym} 1200 -100 0 1 {name=p44 lab=VDD}
+C {devices/lab_pin.sym} 1240 100 0 1 {name=p45 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 350 0 0 {name=MS1
+W=2
+L=0.5
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 320 0 1 {name=p46 lab=T1}
+C {devices/lab_pin.sym} -20 350 0 0 {name=p47 lab=EN}
+C {devices/lab_pin.sym} 20 380 0 1 {name=p48 lab=VSS}
+C {devices/lab_pin.sym} 20 350 0 1 {name=p49 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 350 0 0 {name=MS2
+W=2
+L=0.5
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 320 0 1 {name=p50 lab=T2}
+C {devices/lab_pin.sym} 380 350 0 0 {name=p51 lab=EN}
+C {devices/lab_pin.sym} 420 380 0 1 {name=p52 lab=VSS}
+C {devices/lab_pin.sym} 420 350 0 1 {name=p53 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 350 0 0 {name=MS3
+W=2
+L=0.5
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 320 0 1 {name=p54 lab=T3}
+C {devices/lab_pin.sym} 780 350 0 0 {name=p55 lab=EN}
+C {devices/lab_pin.sym} 820 380 0 1 {name=p56 lab=VSS}
+C {devices/lab_pin.sym} 820 350 0 1 {name=p57 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 350 0 0 {name=MS4
+W=2
+L=0.5
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 320 0 1 {name=p58 lab=T4}
+C {devices/lab_pin.sym} 1180 350 0 0 {name=p59 lab=EN}
+C {devices/lab_pin.sym} 1220 380 0 1 {name=p60 lab=VSS}
+C {devices/lab_pin.sym} 1220 350 0 1 {name=p61 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 650 0 0 {name=MPD1
+W=1
+L=0.5
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 620 0 1 {name=p62 lab=S1N}
+C {devices/lab_pin.sym} -20 650 0 0 {name=p63 lab=ENB}
+C {devices/lab_pin.sym} 20 680 0 1 {name=p64 lab=VSS}
+C {devices/lab_pin.sym} 20 650 0 1 {name=p65 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 650 0 0 {name=MBL1
+W=1
+L=0.5
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 620 0 1 {name=p66 lab=S1P}
+C {devices/lab_pin.sym} 180 650 0 0 {name=p67 lab=VSS}
+C {devices/lab_pin.sym} 220 680 0 1 {name=p68 lab=VSS}
+C {devices/lab_pin.sym} 220 650 0 1 {name=p69 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 650 0 0 {name=MPD2
+W=1
+L=0.5
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 620 0 1 {name=p70 lab=S2N}
+C {devices/lab_pin.sym} 380 650 0 0 {name=p71 lab=ENB}
+C {devices/lab_pin.sym} 420 680 0 1 {name=p72 lab=VSS}
+C {devices/lab_pin.sym} 420 650 0 1 {name=p73 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 650 0 0 {name=MBL2
+W=1
+L=0.5
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 620 0 1 {name=p74 lab=S2P}
+C {devices/lab_pin.sym} 580 650 0 0 {name=p75 lab=VSS}
+C {devices/lab_pin.sym} 620 680 0 1 {name=p76 lab=VSS}
+C {devices/lab_pin.sym} 620 650 0 1 {name=p77 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 650 0 0 {name=MPD3
+W=1
+L=0.5
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 620 0 1 {name=p78 lab=S3N}
+C {devices/lab_pin.sym} 780 650 0 0 {name=p79 lab=ENB}
+C {devices/lab_pin.sym} 820 680 0 1 {name=p80 lab=VSS}
+C {devices/lab_pin.sym} 820 650 0 1 {name=p81 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 650 0 0 {name=MBL3
+W=1
+L=0.5
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 620 0 1 {name=p82 lab=S3P}
+C {devices/lab_pin.sym} 980 650 0 0 {name=p83 lab=VSS}
+C {devices/lab_pin.sym} 1020 680 0 1 {name=p84 lab=VSS}
+C {devices/lab_pin.sym} 1020 650 0 1 {name=p85 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 650 0 0 {name=MPD4
+W=1
+L=0.5
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 620 0 1 {name=p86 lab=OUTN}
+C {devices/lab_pin.sym} 1180 650 0 0 {name=p87 lab=ENB}
+C {devices/lab_pin.sym} 1220 680 0 1 {name=p88 lab=VSS}
+C {devices/lab_pin.sym} 1220 650 0 1 {name=p89 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 650 0 0 {name=MBL4
+W=1
+L=0.5
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 620 0 1 {name=p90 lab=OUTP}
+C {devices/lab_pin.sym} 1380 650 0 0 {name=p91 lab=VSS}
+C {devices/lab_pin.sym} 1420 680 0 1 {name=p92 lab=VSS}
+C {devices/lab_pin.sym} 1420 650 0 1 {name=p93 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -200 0 0 {name=MREP
+W=1
+L=16
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -230 0 1 {name=p94 lab=VDD}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=p95 lab=VBIAS}
+C {devices/lab_pin.sym} 1620 -170 0 1 {name=p96 lab=VBIAS}
+C {devices/lab_pin.sym} 1620 -200 0 1 {name=p97 lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 -50 0 0 {name=MMR
+W=2
+L=8
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -80 0 1 {name=p98 lab=VBIAS}
+C {devices/lab_pin.sym} 1580 -50 0 0 {name=p99 lab=TAIL_GATE}
+C {devices/lab_pin.sym} 1620 -20 0 1 {name=p100 lab=RS}
+C {devices/lab_pin.sym} 1620 -50 0 1 {name=p101 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 100 0 0 {name=MSR
+W=2
+L=0.5
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 70 0 1 {name=p102 lab=RS}
+C {devices/lab_pin.sym} 1580 100 0 0 {name=p103 lab=EN}
+C {devices/lab_pin.sym} 1620 130 0 1 {name=p104 lab=VSS}
+C {devices/lab_pin.sym} 1620 100 0 1 {name=p105 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 350 0 0 {name=MINP
+W=1
+L=0.5
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 320 0 1 {name=p106 lab=VDD}
+C {devices/lab_pin.sym} 1580 350 0 0 {name=p107 lab=EN}
+C {devices/lab_pin.sym} 1620 380 0 1 {name=p108 lab=ENB}
+C {devices/lab_pin.sym} 1620 350 0 1 {name=p109 lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 500 0 0 {name=MINN
+W=1
+L=0.5
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 470 0 1 {name=p110 lab=ENB}
+C {devices/lab_pin.sym} 1580 500 0 0 {name=p111 lab=EN}
+C {devices/lab_pin.sym} 1620 530 0 1 {name=p112 lab=VSS}
+C {devices/lab_pin.sym} 1620 500 0 1 {name=p113 lab=VSS}
