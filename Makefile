@@ -4,7 +4,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-BLOCKS := stage
+BLOCKS := stage ring
 SCHEMATICS := stage ring
 LEAVES := $(wildcard leaf/*.mag)
 TILE := $(wildcard tile/*.tcl)
@@ -20,6 +20,9 @@ build/mag/%.mag: blocks/%.tcl $(LEAVES) $(TILE)
 	@mkdir -p build/mag build/gds
 	STRAND_BUILD=$(CURDIR)/build $(MAGIC) blocks/$*.tcl </dev/null > build/mag/$*.log 2>&1 || { tail -40 build/mag/$*.log; exit 1; }
 	@test -f $@ || { echo "no layout written for $*"; tail -40 build/mag/$*.log; exit 1; }
+
+# The ring places the built stage
+build/mag/ring.mag: build/mag/stage.mag
 
 # Netlists
 netlists: $(SCHEMATICS:%=build/netlist/%.spice)

@@ -17,7 +17,9 @@ namespace eval strand_tile {
     variable track_clearance 0.3
     variable via1_size 0.26
     variable via2_size 0.28
+    variable via3_size 0.32
     variable m3_width 0.34
+    variable m4_width 0.4
     variable m1_spacing 0.14
 
     # Leaf cells made of fingers, with their device, width and length
@@ -28,6 +30,10 @@ namespace eval strand_tile {
         nfet_w2_l8_dummy {kind n w 2 l 8 dummy 1}
         pfet_w1_l8       {kind p w 1 l 8 dummy 0}
         pfet_w1_l8_dummy {kind p w 1 l 8 dummy 1}
+        pfet_w1_l16      {kind p w 1 l 16 dummy 0}
+        nfet_w2_l0p5     {kind n w 2 l 0.5 dummy 0}
+        nfet_w1_l0p5     {kind n w 1 l 0.5 dummy 0}
+        pfet_w1_l0p5     {kind p w 1 l 0.5 dummy 0}
     }
 }
 
@@ -205,7 +211,12 @@ proc strand_tile::check_straps {straps} {
 # Drawing in Magic
 
 proc strand_tile::paint_rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    variable grid
+    set corners {}
+    foreach value [list $x1 $y1 $x2 $y2] {
+        lappend corners [format %.3fum [expr {round($value / $grid) * $grid}]]
+    }
+    box values {*}$corners
     paint $layer
 }
 
@@ -263,6 +274,31 @@ proc strand_tile::via2 {x y} {
     variable via2_size
     set half [expr {$via2_size / 2.0}]
     paint_rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Draw a via3 centred on x y, on a metal3 pad
+#
+# The pad gives the cut 0.09 um of metal3 on two adjacent edges (via3.5),
+# which a metal3 riser of the usual width alone does not.
+proc strand_tile::via3 {x y} {
+    variable via3_size
+    set half [expr {$via3_size / 2.0}]
+    paint_rect m3 [expr {$x - 0.19}] [expr {$y - 0.25}] [expr {$x + 0.19}] [expr {$y + 0.25}]
+    paint_rect via3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Draw a vertical metal3 riser at x from y1 to y2
+proc strand_tile::riser {x y1 y2} {
+    variable m3_width
+    set half [expr {$m3_width / 2.0}]
+    paint_rect m3 [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Draw a horizontal metal4 wire at y from x1 to x2
+proc strand_tile::wire4 {y x1 x2} {
+    variable m4_width
+    set half [expr {$m4_width / 2.0}]
+    paint_rect m4 [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
 }
 
 # Connect terminals to the horizontal metal2 tracks of a channel
