@@ -1,0 +1,157 @@
+Design review table
+===================
+
+This table follows each finding of the design review of the channel plan to its fix and to the test or run that covers it. Findings DR-1 to DR-13 come from the first review (sections Ordinary operation, Limits, errors and mode changes, and Budgets), and DR-14 to DR-18 from its section Second round: ring, transconductor and channel. A second reading of the plan filed five cases, which follow DR-13 in the table. The design review gives a severity for DR-14 to DR-18 only, so the others are graded here from their failing case.
+
+A finding is covered when its test or run exists and passes in CI. It is partly covered when the part built so far is tested and the rest waits for a part that is not built yet. It is open when nothing tests it yet. In both of these states the table names the part that will carry the rest, and every open part also stands in ``signoff/pending``, which CI prints.
+
+The five cases were run as short schematic studies, which you can repeat with ``benches/review/run.sh`` (about 2.5 minutes on one core). Their figures, decks and reasoning are in *Review cases from the second reading of the plan*, in this folder. Nothing in those studies was extracted, and every figure in them is for the ring alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 10 20 24 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - DR-1, replica current stopped the rings
+     - A replica of W = 1 um, L = 8 um fed 1 uA stalled the probe ring at every corner, with its outputs near 1.3 V.
+     - breaks a row (centre_frequency)
+     - The replica is W = 1 um, L = 16 um at ISS/2, fed by its own mirror device on TAIL_GATE and never by a tail device.
+     - The ring cell ``ring`` (``blocks/ring.tcl``, ``schematics/ring.sch``) carries this replica through DRC, LVS and extraction in ``signoff run signoff/channel.toml``. The ring bench ``benches/ring.sp`` runs the extracted ring from its own mirror at tt, ss_cold and ff_hot (``tests/test_ring_bench.py``), and ``sizing/ring_frequency.tcl`` tallies the blocks' currents against the 25 uA row (``tests/sizing.test``). The centre bench is not built.
+     - partly covered, centre bench open
+   * - DR-2, hand-over check on table points
+     - The check inputs lay on the model's table grid, so interpolation was never tested.
+     - breaks a bench (handover)
+     - Check at inputs off every grid (for example -13.3, +6.7 and +17.9 mV) against a separate extracted run.
+     - The handover bench is not built.
+     - open, with the Verilog-A model and the handover bench
+   * - DR-3, primitive schematic and layout from one package
+     - A helper error, such as a 1:8 mirror with 7 output units, reaches both views and passes LVS.
+     - breaks a check (LVS)
+     - A hand-written table of expected devices and total widths in ``tests/cases/`` for every generated size.
+     - The stage and ring schematics are drawn in xschem apart from their layouts, and LVS holds each layout to its schematic. The table is not written, because the primitives are not generated at every size.
+     - open, with the primitives
+   * - DR-4, odd mirror ratios
+     - For 1:3 as D B A B B D the centroids differ by 0.67 pitch, so the centroid check fails a clean copy.
+     - breaks a check (centroid)
+     - An odd ratio N uses 2 reference and 2N output units (B B A B B A B B).
+     - The ratioed mirror and the centroid check are not built.
+     - open, with the primitives
+   * - DR-5, model parameter names in the sizing script
+     - showmod prints "?" for cj, cjsw, mj and pb, and gives the values at the nominal temperature.
+     - breaks the sizing script
+     - Read the BSIM4 names (cjs, cjsws, cjswgs, mjs, pbs), correct them to the corner temperature, and fail on "?" or a missing line.
+     - ``sizing/ring_frequency.tcl`` evaluates equations (2), (4), (5), (18) and (26) of the source-coupled-pair paper from parameters that it reads from ngspice. ``tests/sizing.test`` feeds it a "?", a missing line and a non-number, which must fail, and holds one hand-calculated stage within 1%.
+     - covered
+   * - DR-6, a dead ring passed the start-up figure
+     - With one feedback line cut, the ring latched at 6 uV of swing and met a relative swing target at once, and a dead ring read the 2.0 us run length and met the 2 us row.
+     - breaks a row (startup)
+     - An absolute swing floor of half the designed swing, hysteresis on crossings, and at least 4 us simulated after EN.
+     - ``tests/test_frequency.py`` runs the shared detector ``benches/frequency.py`` on simulated open-feedback, latched and stopped rings, which read 0. The ring bench times each stage from EN to its first qualified crossing with 4 us simulated after EN, for the ring alone. The channel's startup bench and the open-line fault are not built.
+     - partly covered, startup row and open-line fault open
+   * - DR-7, a stopped ring read 499 MHz
+     - A bare zero-crossing measure counted solver noise on a stopped ring, so the doubled-tail fault failed the centre-frequency row only by that noise reading.
+     - breaks a row (centre_frequency) and a fault entry
+     - One shared detector with a hysteresis band above the swing floor, reading 0 with too few crossings, and supply current averaged over a fixed window after EN.
+     - The detector reads 0 on a flat line with 1 uV of noise and on a probe ring stopped by a halved replica current (``tests/test_frequency.py``). The ring bench reads frequency and swing through it. The doubled-tail fault entries are not built.
+     - partly covered, doubled-tail fault open
+   * - DR-8, simulator tolerance as large as the linearity row
+     - Default tolerances read 7.849 MHz against 7.805 MHz converged, and the error moved by 13.5 kHz between tuning points against a 9.1 kHz allowance.
+     - margin on a row (tuning_linearity)
+     - ``reltol=1e-4 rshunt=1e12`` in [spice], a 0.5 ns step cap, and a fixed count of periods after settling.
+     - ``make step-check`` (``tests/test_step_check.py``) holds the extracted four-stage ring at half the step and reltol = 1e-5 within 0.01%, and gave 0.002% at tt. The same check on a tuning point waits for the tuning bench.
+     - partly covered, tuning row open
+   * - DR-9, doubled-tail fault depends on the design current
+     - The fault added 6.4 uA at tt but 2.2 uA at ss_cold, where the tails drop into triode.
+     - breaks a fault entry
+     - The patch doubles the tail device of the shared stage cell, so both rings double. A lean design that no longer fails stays lean, and the entry becomes a listed miss.
+     - The three doubled-tail fault entries are not planted.
+     - open, with the doubled-tail fault
+   * - DR-10, the enable restarted the bias chain
+     - With EN gating the diode gates, one output-diode node took 0.92 us to reach 99%, which with ring growth exceeds the 2 us row.
+     - breaks a row (startup)
+     - The bias mirror and the transconductor keep running, and EN switches only the ring tails and replicas.
+     - The ring cell has its enable switches in the tail and replica sources, and the ring bench times each stage's start after EN at every corner. The startup bench at ss_cold on the extracted channel is not built.
+     - partly covered, startup row open
+   * - DR-11, mismatch budget on the pair instead of the current path
+     - The transconductor tails, output diodes, tail devices, replica and input offset gave an estimated 3 sigma of 3.97% against the 4% row, and a sigma from 40 samples carries about 11% error.
+     - margin on a row (ring_mismatch)
+     - A sigma allocation table for the current path, aiming at 1% sigma of frequency, with units of 32 to 64 um2 where needed (sharpened by DR-18).
+     - The stage's tail device and each pair device have 32 um2 of gate. The ring_mismatch samples and the 200-sample long form come with the centre bench.
+     - open, with the centre bench
+   * - DR-12, linearity spent on the ring
+     - c·X/b = 0.03 spends the whole 1% row on the ring, whose own curvature gave 0.74% at ±10%.
+     - margin on a row (tuning_linearity)
+     - At most half the row for the ring's curvature (revised by DR-17).
+     - The tuning bench is not built.
+     - open, with the tuning row
+   * - DR-13, CI could not finish in 60 minutes
+     - The planned runs came to about 64 minutes on 2 cores before DRC, LVS and the primitives.
+     - breaks the CI budget
+     - Stepped input plateaus, one centre bench for two rows, fixed short-form counts, and a run-count table in the plan.
+     - ``.ci/run`` on a clean clone under ``taskset -c 0,1``, timed at landing against the 45-minute budget. The channel's benches will add most of the runs.
+     - timed at landing, channel benches open
+   * - Second review, case 1: ring lock near balance
+     - Coupling of 0.1 fF between the rings locks inputs within about 78 uV of balance, and a short transient cannot show a lock that takes about 76 us to pull in.
+     - a dead zone that no row shows
+     - Keep the extracted capacitance between ring A and ring B nets below 2.5 aF, with a grounded guard ring between the rings.
+     - The centre bench sums that capacitance from the extracted channel netlist. It is not built.
+     - open, with the channel and the centre bench
+   * - Second review, case 2: balanced disabled state
+     - With only stage 1's N output pulled low, stage 1 held 0.2 to 3 uV while EN was low, a balanced state in which a simulated ring can sit.
+     - margin on a row (startup)
+     - Pull the N output of every stage low while EN is low, which gave a start within 0.65 us at every corner in the study.
+     - The ring cell has a pull-down on every stage's N output. The ring bench prints each stage's differential voltage before EN rises at every corner, and each must show the N output low. The same check on both rings in the startup bench is not built.
+     - partly covered, startup row open
+   * - Second review, case 3: ripple bench passes by symmetry
+     - A nominal channel cancels the rings' supply dependence at zero input. With the allowed 4% mismatch a ripple step gave 70.6 dB at zero input but 61.9 dB at +20 mV.
+     - breaks a bench (supply_ripple)
+     - Step the supply by 100 mV on the -20, 0 and +20 mV plateaus and report the worst.
+     - The ripple study is not done.
+     - open, with the ripple study
+   * - Second review, case 4: rings' noise left out
+     - The rings alone give 4.7 uVrms at the input, most of it the replica diode's noise on VBIAS, against the 2 uVrms stretch row.
+     - breaks a stretch row (input_noise)
+     - vin_uvrms adds both rings' white, flicker and replica terms.
+     - The noise study is not done.
+     - open, with the noise study
+   * - Second review, case 5: mismatch only at tt
+     - A 1:1 mirror's sigma rises 1.20 times (NMOS) and 1.15 times (PMOS) from tt to ss_cold, so a row judged at tt alone could pass a design that fails at ss_cold.
+     - breaks a row (ring_mismatch at ss_cold)
+     - Fixed in the specification, whose ring_mismatch row names tt, ss_cold and ff_hot with 40 samples at each. The current path is sized for 1% sigma of frequency at the worst corner, ss_cold, not at tt.
+     - The ring_mismatch row at every corner comes with the centre bench.
+     - open, with the centre bench
+   * - DR-14, doubled-tail fault does not stop the rings
+     - The doubled tail devices fall into triode, and in the reviewer's sketch the rings ran on at 5.96, 6.98 and 4.44 MHz at tt, ss_cold and ff_hot while the supply current rose from about 21 uA to 32 to 37 uA.
+     - breaks a fault entry
+     - Keep the supply and LVS entries, run the centre-frequency entry on the extracted channel, and list it as a miss if it passes. The design is not changed to make it fail.
+     - The three doubled-tail entries in the faults check are not planted.
+     - open, with the doubled-tail fault
+   * - DR-15, run-time basis without the step cap
+     - The 0.5 ns step cap made the proxy 1.85 times slower, so the budget came to about 68 minutes on 2 cores.
+     - breaks the CI budget
+     - Budget at 9 s per simulated microsecond, a centre run of about 2 us from a deterministic start, and stretch rows at tt only in CI.
+     - The equations bench ``equations`` (``benches/equations.sp``, ``tests/test_equations.py``) runs its stretch rows at tt only. ``.ci/run`` under ``taskset -c 0,1`` is timed at landing. The timing with all 120 mismatch samples waits for the centre bench.
+     - partly covered, timed at landing, centre bench open
+   * - DR-16, centre window too short for the detector's counts
+     - The rings give 15 to 18 qualified periods in 2.5 us after EN, so 10 settling and 20 measured periods read 0 at every corner.
+     - breaks a bench and a binding row
+     - About 3 settling and 7 measured periods in the centre and tuning benches.
+     - The ring bench uses detector counts that fit its window after EN at every corner. The test of the chosen count against a long run of the extracted channel at ff_hot, and the step check at that count, come with the centre bench.
+     - partly covered, centre bench open
+   * - DR-17, mirror ratio does not set the modulation depth
+     - The depth is Gm·X/I0. A 100 kOhm resistor gave ±7.9 to 9.2% depth and 0.65 to 0.74% nonlinearity for ring A.
+     - margin on a row (tuning_linearity)
+     - Size the resistor for the depth at its low corner, and give each ring up to 0.7% of the row.
+     - The tuning bench at every corner with the res_high_po model is not built.
+     - open, with the transconductor and the tuning row
+   * - DR-18, 64 um2 units miss 1% sigma at ss_cold
+     - Forty seeds a corner with every current-path unit at 64 um2 gave 0.95%, 1.12% and 0.83% sigma at tt, ss_cold and ff_hot, and the replica feed (sensitivity 0.59) dominates.
+     - margin on a row (ring_mismatch)
+     - A sigma table from measured sensitivities, sizing the dominant term first.
+     - Forty seeds at ss_cold before layout, then the ring_mismatch row at every corner from the centre bench. Neither is built.
+     - open, with the transconductor, bias mirror and centre bench

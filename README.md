@@ -15,7 +15,7 @@ You need the SKY130 PDK in `$PDK_ROOT` (sky130A), Magic, netgen, xschem, ngspice
 
 Only the last line `SIGNOFF PASS` of a `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
 
-`make` alone builds the layouts and netlists. `make step-check` simulates the extracted ring of four stages at the normal and at half the time step and compares the two frequencies. `benches/review/run.sh` repeats the schematic studies behind the second review of the plan (see `docs/review.md`).
+`make` alone builds the layouts and netlists. `make step-check` simulates the extracted ring of four stages at the normal and at half the time step and compares the two frequencies. `benches/review/run.sh` repeats the schematic studies behind the second review of the plan. Their figures are in `doc/review-cases.md`, and the design review table `doc/design_review.rst` follows every finding to the test or run that covers it.
 
 ## Folders
 
@@ -25,9 +25,10 @@ Only the last line `SIGNOFF PASS` of a `signoff run` means signed off. `SIGNOFF 
 | tile/ | the `strand_tile` Tcl package, loaded with `package require strand_tile` |
 | blocks/ | Magic build scripts of the blocks |
 | schematics/ | xschem schematics and symbols |
+| sizing/ | the tclsh sizing script of the ring frequency and the current tally |
 | benches/ | ngspice decks and their post-processing scripts |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
-| docs/ | block notes and the design review table |
+| doc/ | block notes, the second-review cases and the design review table |
 | tests/ | tests of the project's own code, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 
 The specification is `signoff/channel.limits.toml`, copied unchanged from the project's locked limits. CI runs `.ci/run`, which installs what it needs, runs `make test`, prints the pending list and runs the sign-off.

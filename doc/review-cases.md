@@ -1,6 +1,6 @@
 # Review cases from the second reading of the plan
 
-Five cases were filed against the plan without simulation. Each one has been checked here with a short schematic run, and this page gives the verdict, the figures, the fix and the rule to write into the part that will carry it.
+Five cases were filed against the plan without simulation. Each one has been checked here with a short schematic run, and this page gives the verdict, the figures, the fix and the rule to write into the part that will carry it. The design review table in this folder follows each case to the test or run that covers it and gives its state.
 
 ## Running the studies
 
@@ -22,7 +22,7 @@ Nothing was extracted. The transconductor, the bias mirror, the real tail mirror
 | 2. balanced disabled state | holds for the plan | stage 1 holds 0.2 to 3 uV with EN low | ring enable scheme |
 | 3. ripple bench passes by symmetry | holds for the plan, 59 dB figure wrong | ring supply sensitivity 2.56%/V, 61.9 dB at full scale with 4% mismatch | ripple bench |
 | 4. ring noise left out | holds for the plan | rings' own noise 4.7 uVrms at the input | noise bench |
-| 5. mismatch only at tt | wrong | signoff gates the row at tt, sigma rises 1.20 times at ss_cold | centre bench and sizing notes |
+| 5. mismatch only at tt | fixed in the specification | sigma rises 1.20 times at ss_cold | centre bench and sizing notes |
 
 ## Case 1. Rings locking near balance
 
@@ -127,13 +127,13 @@ A 1:1 NMOS mirror and a 1:1 PMOS mirror (W = 2 um, L = 8 um at 1 uA, output drai
 
 From tt to ss_cold, gm/Id rises by 22% (NMOS) and 15% (PMOS), and the sigma follows at 1.20 and 1.15 times. At ff_hot it falls by 12% and 8%.
 
-The case is wrong as a reading of the specification. Signoff samples a row that has samples and no corners key at the typical corner only (signoff's help on the specification table, "at the typical corner or its corners"), so the ring_mismatch row gates the 40 samples at tt, which is what the plan runs. The 120 runs are not needed for the gate. The physics in the case is right, though. The plan's own target of 1% sigma of frequency (3% at 3 sigma) becomes 3.6% at ss_cold, which still meets 4%, while a design at 3.6% at tt would not.
+When the case was filed, the ring_mismatch row had samples and no corners key, and signoff samples such a row at the typical corner only (signoff's help on the specification table, "at the typical corner or its corners"). The physics in the case is right. A target of 1% sigma of frequency (3% at 3 sigma) at tt becomes 3.6% at ss_cold, which still meets 4%, while a design at 3.6% at tt would not. The specification now names tt, ss_cold and ff_hot for the ring_mismatch row, with 40 samples at each, so the case is fixed in the specification.
 
 Note that the kit gives 2.1% sigma for the NMOS mirror at tt, not the 1.5% assumed in the channel architecture (section Transconductor and bias). The PMOS mirror gives 1.65%.
 
-**Fix.** Keep the gated samples at tt and the CI budget as it is. Put the ss_cold factor into the sizing notes' sigma allocation table, and repeat the 40 samples at ss_cold in the long form.
+**Fix.** Gate the 40 samples at all three corners, as the specification now asks, and size the current path at ss_cold, the worst corner. Put the ss_cold factors into the sizing notes' sigma allocation table.
 
-**Rule for the centre bench.** The 40 fixed-seed mismatch samples run at tt, the corner that the ring_mismatch row gates. Size the current path for 1% sigma of frequency at tt, so that the 20% rise of gm/Id at ss_cold still keeps 3 sigma below 4%. The long form repeats the samples at ss_cold for the datasheet.
+**Rule for the centre bench.** The 40 fixed-seed mismatch samples run at tt, ss_cold and ff_hot. Size the current path for 1% sigma of frequency at ss_cold, where a 1:1 mirror's sigma is 1.20 times (NMOS) and 1.15 times (PMOS) its figure at tt, and not at tt.
 
 ## Notes for the benches
 
