@@ -70,6 +70,8 @@ set stage_p_top 17.41
 set stage_n_bottom 19.41
 set stage_n_top 27.23
 
+# Start from an empty cell, not from the last build on the search path
+file delete -force [file join $build mag ring.mag]
 load ring -force
 
 # Stages in a row, bounding boxes abutting
@@ -242,9 +244,15 @@ foreach y [list [dict get $strip_gate_tracks EN] [dict get $side_gate_tracks EN]
     via2 $riser_en $y
 }
 
-# Stage links on metal4 between the p+ and n+ rings
-set middle [expr {($stage_p_top + $stage_n_bottom) / 2.0}]
-set level [dict create FN [expr {$middle - 1.35}] LN [expr {$middle - 0.45}] LP [expr {$middle + 0.45}] FP [expr {$middle + 1.35}]]
+# Stage links on metal4
+#
+# The links between neighbouring stages run in the gap between the p+ and n+
+# rings. The crossed feedback runs apart from them, over the load row, so that
+# no wire runs beside a wire of another stage.
+set link_y [expr {($stage_p_top + $stage_n_bottom) / 2.0}]
+set level [dict create \
+    LN [expr {$link_y - 0.6}] LP [expr {$link_y + 0.6}] \
+    FN [expr {$bias_y - 2.7}] FP [expr {$bias_y - 0.7}]]
 
 # Connect one stage output to the next stage's input track
 proc link {from_x to_x to_track_y y} {
@@ -261,8 +269,10 @@ for {set index 0} {$index < 3} {incr index} {
     link [expr {$here + $outn_x}] [expr {$next + $inn_x}] $inn_y [dict get $level LN]
 }
 
-# Cross the feedback from stage 4 to stage 1
+# Cross the feedback from stage 4 to stage 1, above stage 4's risers
 set first [lindex $stage_x 0]
+riser [expr {$last_x + $outn_x}] [centre $outn_box y] [dict get $level FN]
+riser [expr {$last_x + $outp_x}] [centre $outp_box y] [dict get $level FP]
 link [expr {$last_x + $outn_x}] [expr {$first + $inp_x}] $inp_y [dict get $level FN]
 link [expr {$last_x + $outp_x}] [expr {$first + $inn_x}] $inn_y [dict get $level FP]
 
