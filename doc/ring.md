@@ -56,12 +56,41 @@ Each switch is in series with a tail device and takes part of its drain-source v
 | figure | value |
 |---|---|
 | switch drop, mean of v(T1) | 2.27 mV |
-| least tail V_DS, v(x1.cs) - v(T1) | 1.309 V |
+| least tail V_DS, v(x1.cs) - v(T1) | 1.296 V |
 | tail saturation voltage | 0.194 V |
-| tail headroom | 1.114 V |
-| drop as a share of the headroom | 0.20% |
+| tail headroom | 1.102 V |
+| drop as a share of the headroom | 0.21% |
 
 These figures come from `signoff sim signoff/channel.toml ring --corner ss_cold` (figures switch_drop_v, tail_vds_min_v, tail_vdsat_v, tail_headroom_v and switch_share_pct). The saturation voltage is the model's vdsat of a copy of the tail device inside the testbench (two fingers of W = 2 um, L = 8 um). The copy's gate is fed 1 uA by its own diode-connected unit, its source is at VSS and its drain at 1.2 V. Its V_GS is therefore higher than the real tail's by the switch drop, which makes its vdsat read slightly high and the headroom slightly low. A one-off schematic run at ss_cold, from an edited deck that is not kept, also saved stage 1's own tail device. It read 0.1923 V, against 0.1942 V for the copy at the same gate voltage.
+
+## Layout
+
+The ring is built by `blocks/ring.tcl` from the signed-off stage and the leaf cells, with the `strand_tile` package. `make layouts` writes `build/mag/ring.mag` and `build/gds/ring.gds`. The cell is 212.2 um wide and 40.1 um tall, and the sign-off run gives its area as 8564 um2.
+
+| region | contents |
+|---|---|
+| stage row | stages 1 to 4 from left to right, their bounding boxes abutting, so the n-wells of the loads merge |
+| side column, left of stage 1 | an n+ ring with the replica MREP between two load dummies and the inverter's MINP, and below it a p+ ring with MMR between two tail dummies, MSR and MINN |
+| strip below the stages | one p+ ring with MSk, MBLk and MPDk placed under stage k |
+
+The side column's rows sit at the heights of the stages' rows. Its PMOS row has the bias channel at the height of the stages' VBIAS track, and its NMOS row has its gate channel at the height of the stages' TAIL_GATE track. VBIAS and TAIL_GATE are therefore straight metal2 lines from the replica and MMR through all four stages. MMR is the same leaf cell as a tail unit and sits in the same row height as the tails of stage 1. Three metal3 risers on the right of the side column carry VBIAS, EN and ENB between its two rings and down to the strip.
+
+Each device in the strip has its drain 1 um left of a metal3 drop from its stage: the tail source (from the TAIL_SOURCE track), the P output and the N output (continuing the stage's output risers downwards). MBLk and MPDk have the same size and the same drop length, so both outputs of a stage see the same added capacitance.
+
+The links between neighbouring stages are metal4 wires in the 2 um gap between each stage's p+ and n+ rings. The N and P wires of one link lie side by side. The crossed feedback from stage 4 to stage 1 runs 130 to 140 um on metal4 above the load rows, away from the links, and stage 4's risers are extended up to it. Metal1 bridges join neighbouring guard rings. Between neighbouring p+ rings the gap is also filled with p+ diffusion, because Magic grows the thick-oxide marker (HVI) 0.185 um from each cell's diffusion and the two markers would otherwise leave a gap under the 0.7 um that rule hvi.2a allows.
+
+The wiring capacitance of each stage output, summed from the extracted netlist (`signoff extract signoff/channel.toml ring`, which writes `build/extracted/ring.spice`), is given below against the stage alone, where an output and the next stage's input carry 9.8 fF (P side) and 11.8 fF (N side).
+
+| node | capacitance (fF) | largest parts |
+|---|---|---|
+| S1P to S3P | 16.4 to 16.5 | 8.2 to VSS, 2.4 to the same stage's N output |
+| S1N to S3N | 17.6 | 9.9 to VSS, 2.4 to the P output, 1.9 to the stage's common source |
+| OUTP | 25.6 | 10.0 to VSS, 6.2 to OUTN, 3.9 to VDD |
+| OUTN | 29.9 | 10.9 to VSS, 6.2 to OUTP, 5.2 to VDD |
+
+No node couples more than 1.4 fF to an output of another stage. The added wiring is why the extracted ring runs at 6.0 MHz at tt, against 7.05 MHz for four extracted stages with ideal tails in the four-stage ring bench (Delay stage, section Results).
+
+The extraction splits the ring's VSS net into about 7800 resistors, mostly along the guard rings, which carry a contact every 1 um. With the KLU solver, which the configuration sets in [spice], one corner of the ring bench takes about 35 s. One-off timing runs of a 2 us transient of the extracted ring at tt (decks not kept) spent 3.9 times as long in analysis with ngspice's default solver, and 5.3 times less with every VSS piece merged into one node. The channel will hold two rings, so its benches will need this in their budget.
 
 ## Testbench
 
@@ -89,7 +118,7 @@ The post script reads one wrdata file, `ring.txt`, and prints these figures.
 
 A qualified crossing is a rise of the stage's differential voltage above +0.25 V after it has been below -0.25 V, timed at the zero crossing just before the rise. It comes from the shared detector's qualified_crossings. A stage that never crosses reads the simulated time after EN, and never less than 4 us. A ring without enough qualified crossings reads f_mhz = 0 and swing_v = 0, and its means are then taken over the last 1 us of the run. A missing or garbled `ring.txt`, or one in which EN never rises, stops the script with an error and a non-zero exit.
 
-The counts of 3 settling and 7 measured periods are those that the plan gives the centre and tuning benches (Design review of the channel plan, finding DR-16). The slowest corner is ff_hot, where the extracted ring makes 21 qualified crossings on OUTP - OUTN in the run and the count needs 11, which end 2.5 us after EN. A ring at 4 MHz, the bottom of the centre-frequency row, would end its count about 3.1 us after EN and would still fit. On the same ff_hot run, 3 and 7 periods read 5.39455 MHz and 5 and 10 periods read 5.39405 MHz, 0.009% apart. These come from `python3 benches/frequency.py build/signoff/channel.sim.ring/spec/ring/ff_hot/ring.txt --floor 0.5 --pcol 7 --ncol 8` with `--settle 3 --periods 7`, `--settle 5 --periods 10` and `--settle 3 --periods 30` (which reports the 21 crossings found), after the extracted run at ff_hot.
+The counts of 3 settling and 7 measured periods are those that the plan gives the centre and tuning benches (Design review of the channel plan, finding DR-16). The slowest corner is ff_hot, where the extracted ring makes 22 qualified crossings on OUTP - OUTN in the run and the count needs 11, which end 2.5 us after EN. A ring at 4 MHz, the bottom of the centre-frequency row, would end its count about 3.1 us after EN and would still fit. On the same ff_hot run, 3 and 7 periods read 5.49133 MHz and 5 and 10 periods read 5.49107 MHz, 0.005% apart. These come from `python3 benches/frequency.py build/signoff/channel.sim.ring/spec/ring/ff_hot/ring.txt --floor 0.5 --pcol 7 --ncol 8` with `--settle 3 --periods 7`, `--settle 5 --periods 10` and `--settle 3 --periods 30` (which reports the 22 crossings found), after the extracted run at ff_hot.
 
 `tests/test_ring_bench.py` runs the post script on waveforms that the test makes itself, and then runs the extracted ring at the three corners. It requires that the ring oscillates, that every d_pre is at least 0.5 V, that t_start_us is at most 2 us (the specification's startup row) and that at least 4 us are simulated after EN.
 
@@ -99,18 +128,18 @@ The extracted columns come from `signoff sim signoff/channel.toml ring --corner 
 
 | figure | tt, extracted | ss_cold, extracted | ff_hot, extracted | tt, schematic | ss_cold, schematic | ff_hot, schematic |
 |---|---|---|---|---|---|---|
-| f_mhz | 5.908 | 6.812 | 5.395 | 7.551 | 8.654 | 6.924 |
-| swing_v | 0.911 | 0.780 | 1.009 | 1.018 | 0.863 | 1.132 |
+| f_mhz | 6.015 | 6.937 | 5.491 | 7.551 | 8.654 | 6.924 |
+| swing_v | 0.933 | 0.796 | 1.035 | 1.018 | 0.863 | 1.132 |
 | vbias_v | 1.296 | 0.985 | 1.634 | 1.294 | 0.983 | 1.632 |
 | idd_ua | 8.83 | 8.78 | 8.87 | 8.89 | 8.85 | 8.92 |
 | d1_pre_v | 2.74 | 2.23 | 1.85 | 1.54 | 1.26 | 1.26 |
 | d2_pre_v | 3.28 | 2.98 | 2.94 | 3.12 | 2.66 | 2.25 |
 | d3_pre_v | 3.28 | 2.98 | 2.94 | 3.12 | 2.66 | 2.25 |
 | d4_pre_v | 3.28 | 2.98 | 2.94 | 3.12 | 2.66 | 2.25 |
-| t_start_s1_us | 0.544 | 0.507 | 0.512 | 0.385 | 0.365 | 0.379 |
-| t_start_s2_us | 0.564 | 0.526 | 0.538 | 0.405 | 0.383 | 0.403 |
-| t_start_s3_us | 0.587 | 0.557 | 0.583 | 0.439 | 0.416 | 0.442 |
-| t_start_s4_us | 0.616 | 0.575 | 0.615 | 0.460 | 0.433 | 0.488 |
-| t_start_us | 0.616 | 0.575 | 0.615 | 0.460 | 0.433 | 0.488 |
+| t_start_s1_us | 0.532 | 0.499 | 0.506 | 0.385 | 0.365 | 0.379 |
+| t_start_s2_us | 0.551 | 0.517 | 0.530 | 0.405 | 0.383 | 0.403 |
+| t_start_s3_us | 0.573 | 0.549 | 0.576 | 0.439 | 0.416 | 0.442 |
+| t_start_s4_us | 0.607 | 0.569 | 0.614 | 0.460 | 0.433 | 0.488 |
+| t_start_us | 0.607 | 0.569 | 0.614 | 0.460 | 0.433 | 0.488 |
 
-Every corner starts within 0.62 us of EN, against the 2 us startup row, and every stage holds at least 1.2 V before EN rises. The extracted ring runs 22% slower than its schematic at tt, and the lowest frequency, 5.4 MHz at ff_hot, is inside the 4 to 16 MHz centre-frequency row. The smallest swing, 0.78 V at ss_cold, is 1.56 times the floor. The ring draws about 8.8 uA, which is four tails of about 2 uA and the replica's 1 uA.
+Every corner starts within 0.62 us of EN, against the 2 us startup row, and every stage holds at least 1.2 V before EN rises. The extracted ring runs 20% slower than its schematic at tt (see the layout section for the wiring), and the lowest frequency, 5.5 MHz at ff_hot, is inside the 4 to 16 MHz centre-frequency row. The smallest swing, 0.80 V at ss_cold, is 1.59 times the floor. The ring draws about 8.8 uA, which is four tails of about 2 uA and the replica's 1 uA.
