@@ -320,10 +320,9 @@ foreach x $stage_x index {1 2 3 4} {
         set x2 [expr {$x + $column + 0.17}]
         if {$index == 4} {
             pin OUT$side m3 $x1 [expr {$y - 0.4}] $x2 [expr {$y - 0.1}]
-        } else {
-            box values ${x1}um [expr {$y - 0.4}]um ${x2}um [expr {$y - 0.1}]um
-            label S$index$side c m3
         }
+        box values ${x1}um [expr {$y - 0.9}]um ${x2}um [expr {$y - 0.6}]um
+        label S$index$side c m3
     }
 }
 

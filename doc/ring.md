@@ -12,7 +12,7 @@ The subcircuit is
 
     .subckt ring OUTP OUTN EN TAIL_GATE VBIAS VDD VSS
 
-The stage outputs inside the cell are S1P, S1N, S2P, S2N, S3P and S3N. Stage 4's outputs are the pins OUTP and OUTN. A testbench probes the inner nets as v(xring.s1p), the tail sources as v(xring.t1) and a stage's common source as v(xring.x1.cs).
+The stage outputs inside the cell are S1P, S1N, S2P, S2N, S3P and S3N. Stage 4's outputs are the pins OUTP and OUTN. The layout labels them S4P and S4N as well, but the extracted netlist names those nets OUTP and OUTN, so a testbench probes stage 4 through the pins. A testbench probes the inner nets as v(xring.s1p), the tail sources as v(xring.t1) and a stage's common source as v(xring.x1.cs).
 
 ## Pins
 
