@@ -27,6 +27,9 @@ SUPPLY_CURRENT = 13
 TAIL_VDSAT = 14
 COLUMNS = 14
 
+# Each stage's tail carries ISS and the replica ISS/2
+SUPPLY_SHARES = 4.5
+
 # Window used when the ring has no measured periods
 FALLBACK_WINDOW = 1e-6
 
@@ -124,9 +127,16 @@ def figures(times, columns):
 
     # Bias, supply current and tail headroom
     values.append(("vbias_v", window_mean(times, columns[VBIAS], first, last)))
-    values.append(("idd_ua", -window_mean(times, columns[SUPPLY_CURRENT], first, last) * 1e6))
-    drop = window_mean(times, columns[TAIL_SOURCE], first, last)
+    idd = -window_mean(times, columns[SUPPLY_CURRENT], first, last)
+    values.append(("idd_ua", idd * 1e6))
+    values.append(("iss_ua", idd / SUPPLY_SHARES * 1e6))
+
+    # Single-ended swing of stages 1 to 3, whose outputs carry no counter load
     span = slice(first, last + 1)
+    swings = [max(columns[column][span]) - min(columns[column][span]) for column in range(1, 7)]
+    values.append(("vsw_v", sum(swings) / len(swings)))
+
+    drop = window_mean(times, columns[TAIL_SOURCE], first, last)
     vds_min = min(cs - tail for cs, tail in zip(columns[COMMON_SOURCE][span], columns[TAIL_SOURCE][span]))
     vdsat = window_mean(times, columns[TAIL_VDSAT], first, last)
     headroom = vds_min - vdsat

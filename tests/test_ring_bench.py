@@ -108,6 +108,8 @@ class RunningRingTests(Case):
         self.assertAlmostEqual(values["swing_v"], 1.0, delta=1e-3)
         self.assertAlmostEqual(values["vbias_v"], VBIAS, places=9)
         self.assertAlmostEqual(values["idd_ua"], IDD * 1e6, places=6)
+        self.assertAlmostEqual(values["iss_ua"], IDD * 1e6 / 4.5, places=6)
+        self.assertAlmostEqual(values["vsw_v"], 0.5, delta=1e-3)
         self.assertAlmostEqual(values["switch_drop_v"], SWITCH_DROP, places=9)
         self.assertAlmostEqual(values["tail_vds_min_v"], 1.4 - SWITCH_DROP, delta=1e-4)
         self.assertAlmostEqual(values["tail_vdsat_v"], VDSAT, places=9)
@@ -121,6 +123,14 @@ class RunningRingTests(Case):
         self.assertAlmostEqual(values["t_start_us"], STARTS[3] * 1e6, delta=1e-4)
         needed = ring_bench.SETTLE + ring_bench.PERIODS + 1
         self.assertIn(f"f: qualified crossings found {needed} of {needed} needed", notes)
+
+    def test_swing_is_the_mean_of_stages_1_to_3(self):
+        # Single-ended swings are half the differential ones
+        for swings in ((0.8, 1.0, 1.2, 2.0), (1.2, 1.0, 0.8, 0.6)):
+            with self.subTest(swings=swings):
+                values, _ = self.figures_of(swings=swings)
+                self.report(f"differential swings {swings}: vsw_v = {values['vsw_v']:.4f}")
+                self.assertAlmostEqual(values["vsw_v"], 0.5, delta=2e-3)
 
     def test_tail_without_headroom_reads_100_pct(self):
         times, columns = made_up_run()

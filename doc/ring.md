@@ -109,6 +109,8 @@ The post script reads one wrdata file, `ring.txt`, and prints these figures.
 | f_mhz, swing_v | frequency and mean differential peak-to-peak swing of OUTP - OUTN, from the shared detector with a floor of 0.5 V (half the designed 1 V), over 7 measured periods after 3 settling periods |
 | vbias_v | mean of VBIAS over the 7 measured periods |
 | idd_ua | mean current of the ring's supply over the 7 measured periods |
+| iss_ua | idd_ua divided by 4.5, the tail current of one stage when each tail carries ISS and the replica ISS/2 |
+| vsw_v | mean single-ended peak-to-peak swing of S1P to S3N over the 7 measured periods, for the sizing script (Ring sizing and the frequency equations, section The ring bench) |
 | switch_drop_v, tail_vds_min_v, tail_vdsat_v, tail_headroom_v, switch_share_pct | stage 1's switch drop and tail headroom over the 7 measured periods, as in the switch sizing above. The share reads at most 100%, which is also what a tail without headroom reads |
 | d1_pre_v to d4_pre_v | v(SkP) - v(SkN) of each stage at the last sample before EN leaves its low level |
 | disabled_ok | 1 when every d_pre is at least the 0.5 V floor, otherwise 0 |
@@ -124,7 +126,7 @@ The counts of 3 settling and 7 measured periods are those that the plan gives th
 
 ## Results
 
-The extracted columns come from `signoff sim signoff/channel.toml ring --corner CORNER`, run by `tests/test_ring_bench.py`. The schematic columns come from the same command with `--schematic`. All six runs use the project's [spice] options (reltol = 1e-4, rshunt = 1e12, the KLU solver).
+The extracted columns come from `signoff sim signoff/channel.toml ring --corner CORNER`, run by `tests/test_ring_bench.py`. The schematic columns come from the same command with `--schematic`, run before the bench printed iss_ua and vsw_v, so those two rows have no schematic figures. All six runs use the project's [spice] options (reltol = 1e-4, rshunt = 1e12, the KLU solver).
 
 | figure | tt, extracted | ss_cold, extracted | ff_hot, extracted | tt, schematic | ss_cold, schematic | ff_hot, schematic |
 |---|---|---|---|---|---|---|
@@ -132,6 +134,8 @@ The extracted columns come from `signoff sim signoff/channel.toml ring --corner 
 | swing_v | 0.933 | 0.796 | 1.035 | 1.018 | 0.863 | 1.132 |
 | vbias_v | 1.296 | 0.985 | 1.634 | 1.294 | 0.983 | 1.632 |
 | idd_ua | 8.83 | 8.78 | 8.87 | 8.89 | 8.85 | 8.92 |
+| iss_ua | 1.962 | 1.950 | 1.972 | not run | not run | not run |
+| vsw_v | 0.586 | 0.507 | 0.642 | not run | not run | not run |
 | d1_pre_v | 2.74 | 2.23 | 1.85 | 1.54 | 1.26 | 1.26 |
 | d2_pre_v | 3.28 | 2.98 | 2.94 | 3.12 | 2.66 | 2.25 |
 | d3_pre_v | 3.28 | 2.98 | 2.94 | 3.12 | 2.66 | 2.25 |
