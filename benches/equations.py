@@ -151,7 +151,7 @@ def measure_ring(path, position):
 # Sizing script
 
 def run_sizing(arguments):
-    command = ["tclsh", SCRIPT] + arguments
+    command = ["tclsh", SCRIPT, "--equations"] + arguments
     run = subprocess.run(command, capture_output=True, text=True)
     if run.returncode != 0:
         raise BenchError(f"{' '.join(command)} failed: {run.stderr.strip() or run.stdout[-400:]}")

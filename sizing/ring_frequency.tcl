@@ -573,11 +573,11 @@ proc ::sizing::over_budget {total} {
 # Command line
 
 proc ::sizing::usage {} {
-    return "usage: tclsh sizing/ring_frequency.tcl --corner tt|ss_cold|ff_hot \[--stages N\] \[--iss A\] \[--vsw V\] \[--wire-ff F\] \[--dump FILE | --save-dump FILE\] \[--tally\]"
+    return "usage: tclsh sizing/ring_frequency.tcl --corner tt|ss_cold|ff_hot \[--stages N\] \[--iss A\] \[--vsw V\] \[--wire-ff F\] \[--dump FILE | --save-dump FILE\] \[--tally | --equations\]"
 }
 
 proc ::sizing::options {argv} {
-    set options {stages 4 iss 2e-6 vsw 0.6 wire-ff 0 tally 0}
+    set options {stages 4 iss 2e-6 vsw 0.6 wire-ff 0 print both}
     while {[llength $argv]} {
         set argv [lassign $argv flag]
         switch -- $flag {
@@ -588,8 +588,8 @@ proc ::sizing::options {argv} {
                 set argv [lassign $argv value]
                 dict set options [string range $flag 2 end] $value
             }
-            --tally {
-                dict set options tally 1
+            --tally - --equations {
+                dict set options print [string range $flag 2 end]
             }
             default {
                 error "unknown option '$flag'\n[usage]"
@@ -613,17 +613,19 @@ proc ::sizing::show {name value {unit 1.0}} {
     }
 }
 
-proc ::sizing::report_tally {corner_name iss} {
+proc ::sizing::report_tally {corner_name iss {header 1}} {
     variable iref
     variable channel_stages
     variable supply_limit
     corner $corner_name
     set lines [tally $iss]
     puts "tally at $corner_name: mirror ratios set every line, so the tally is the same at every corner"
-    show corner $corner_name
+    if {$header} {
+        show corner $corner_name
+        show iss_ua $iss 1e-6
+    }
     show iref_ua $iref 1e-6
-    show iss_ua $iss 1e-6
-    show stages $channel_stages
+    show ring_stages $channel_stages
     foreach {name current} $lines {
         show ${name}_ua $current 1e-6
     }
@@ -709,10 +711,14 @@ proc ::sizing::report {options} {
 proc ::sizing::main {argv} {
     if {[catch {
         set options [options $argv]
-        if {[dict get $options tally]} {
-            set status [report_tally [dict get $options corner] [dict get $options iss]]
-        } else {
+        set status 0
+        if {[dict get $options print] ne "tally"} {
             set status [report $options]
+        }
+        if {[dict get $options print] ne "equations"} {
+            set header [expr {[dict get $options print] eq "tally"}]
+            set tallied [report_tally [dict get $options corner] [dict get $options iss] $header]
+            set status [expr {max($status, $tallied)}]
         }
     } message]} {
         puts stderr "ring_frequency.tcl: error: $message"

@@ -255,6 +255,25 @@ test tally-5 {the tally refuses an unknown corner} -body {
     run_script --corner warm --tally
 } -result {1 {ring_frequency.tcl: error: unknown corner 'warm' (known: tt, ss_cold, ff_hot)}}
 
+test tally-6 {the default run prints the five equations and the tally} -body {
+    puts "sizing: default run at tt"
+    lassign [run_script --corner tt --dump [file join $cases tt.txt]] status output
+    set found {}
+    foreach name {f_eq2_mhz f_eq4_mhz f_eq5_mhz f_eq18_mhz f_eq26_mhz total_ua} {
+        lappend found [expr {[figure $output $name] > 0}]
+    }
+    list $status $found [regexp {tally_over} $output]
+} -result {0 {1 1 1 1 1 1} 0}
+test tally-7 {the default run flags a tally over the row} -body {
+    puts "sizing: default run at ISS = 2.5 uA (26.5 uA)"
+    lassign [run_script --corner tt --dump [file join $cases tt.txt] --iss 2.5e-6] status output
+    list $status [figure $output total_ua] [expr {[figure $output f_eq26_mhz] > 0}]
+} -result {1 26.5 1}
+test tally-8 {the equations alone print no tally} -body {
+    lassign [run_script --corner tt --dump [file join $cases tt.txt] --iss 2.5e-6 --equations] status output
+    list $status [regexp {total_ua|tally} $output]
+} -result {0 0}
+
 # Extension
 test extension-1 {the waveform factor rises with the stage count} -body {
     puts "sizing: switching waveform for 3, 4 and 8 stages"

@@ -19,9 +19,10 @@ You run the script with tclsh 8.6 from the project's root. It needs `PDK_ROOT` a
 | `--wire-ff F` | 0 | wiring capacitance of one ring node in fF, used by the extension only |
 | `--dump FILE` | | read the models from a saved dump instead of running ngspice |
 | `--save-dump FILE` | | run ngspice and also save its output as a dump |
-| `--tally` | | print the current tally instead of the frequencies |
+| `--tally` | | print the current tally alone |
+| `--equations` | | print the frequencies alone, as the equations bench does for each ring and point |
 
-The script prints every figure as `name = value` on a line of its own: the corner's supply and temperature, the model parameters at the corner's temperature, each capacitance in fF, and the frequencies `f_eq2_mhz`, `f_eq4_mhz`, `f_eq5_mhz`, `f_eq18_mhz`, `f_eq26_mhz` and `f_ext_mhz`. Invalid input stops it with a message and exit status 1. This covers fewer than two stages (a ring needs at least two differential stages with crossed feedback), an ISS or a VSW of zero or below, an unknown corner, a non-number and a dump that cannot be read. With two stages the script prints the paper's equations and a line saying that the extension has no finite switching period, because the extension's waveform needs at least three stages.
+The script prints every figure as `name = value` on a line of its own: the corner's supply and temperature, the model parameters at the corner's temperature, each capacitance in fF, the frequencies `f_eq2_mhz`, `f_eq4_mhz`, `f_eq5_mhz`, `f_eq18_mhz`, `f_eq26_mhz` and `f_ext_mhz`, and then the current tally at the ISS given (section Current tally). Invalid input stops it with a message and exit status 1. This covers fewer than two stages (a ring needs at least two differential stages with crossed feedback), an ISS or a VSW of zero or below, an unknown corner, a non-number and a dump that cannot be read. With two stages the script prints the paper's equations and a line saying that the extension has no finite switching period, because the extension's waveform needs at least three stages.
 
 The arithmetic is in procs of the `::sizing` namespace (`capacitances`, `frequencies`, `waveform`, `extension`, `tally` and the dump parser), so a Tcl program or test can source the script and call them. The command line runs only when the script is the program itself.
 
@@ -127,7 +128,7 @@ The extension does not reach the 3% of the extended_equation_error row. Its larg
 
 ## Current tally
 
-`tclsh sizing/ring_frequency.tcl --corner C --tally [--iss A]` derives each block's current from IREF = 1 uA, ISS and the channel's four stages a ring, and sums them against the 25 uA of the specification's supply_current row.
+The script's default run ends with the tally, and `tclsh sizing/ring_frequency.tcl --corner C --tally [--iss A]` prints it alone. It derives each block's current from IREF = 1 uA, ISS and the channel's four stages a ring, and sums them against the 25 uA of the specification's supply_current row.
 
 | block (strand-tile architecture, section Blocks) | derived as | current at ISS = 2 uA |
 |---|---|---|
@@ -139,7 +140,7 @@ The extension does not reach the 3% of the extended_equation_error row. Its larg
 | replica B | ISS/2 | 1 uA |
 | total | 4 IREF + 9 ISS | 22 uA against 25 uA |
 
-Mirror ratios set every line, so the tally is the same at every corner, and the script says so in its output. The command above gave a total of 22 uA with exit status 0 at tt, ss_cold and ff_hot. A total above 25 uA prints a line `tally_over: the total of ... uA is above the 25 uA supply_current row` and exits with status 1. The 3 uA of headroom allows ISS up to 2.333 uA.
+Mirror ratios set every line, so the tally is the same at every corner, and the script says so in its output. The command above gave a total of 22 uA with exit status 0 at tt, ss_cold and ff_hot. A total above 25 uA prints a line `tally_over: the total of ... uA is above the 25 uA supply_current row` and exits with status 1, in the default run as well as with `--tally`. The 3 uA of headroom allows ISS up to 2.333 uA.
 
 ## The equations against the extracted rings
 
