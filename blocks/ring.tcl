@@ -326,17 +326,6 @@ foreach x $stage_x index {1 2 3 4} {
     }
 }
 
-# Number the ports in the schematic's order
-set index 1
-foreach net {OUTP OUTN EN TAIL_GATE VBIAS VDD VSS} {
-    port $net index $index
-    incr index
-}
-
-# Write the views
-select top cell
-puts "ring box: [box values]"
-cd [file join $build mag]
-save ring
-gds write [file join $build gds ring.gds]
+# Write the views, ports in the schematic's order
+write_cell ring {OUTP OUTN EN TAIL_GATE VBIAS VDD VSS} $build
 quit -noprompt

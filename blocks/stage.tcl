@@ -183,17 +183,6 @@ pin VDD m1 $x1 [expr {$y2 - 0.41}] [expr {$x1 + 1.0}] $y2
 lassign [dict get $nmos_ring outer] x1 y1 x2 y2
 pin VSS m1 $x1 $y1 [expr {$x1 + 1.0}] [expr {$y1 + 0.41}]
 
-# Number the ports in the schematic's order
-set index 1
-foreach net $pin_order {
-    port $net index $index
-    incr index
-}
-
-# Write the views
-select top cell
-puts "stage box: [box values]"
-cd [file join $build mag]
-save stage
-gds write [file join $build gds stage.gds]
+# Write the views, ports in the schematic's order
+write_cell stage $pin_order $build
 quit -noprompt

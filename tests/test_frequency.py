@@ -15,8 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 DETECTOR = ROOT / "benches" / "frequency.py"
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import frequency
+from progress import ProgressCase
 
 STEP = 0.5e-9
 FLOOR = 0.5
@@ -96,19 +98,7 @@ def figures(output):
     return values
 
 
-class Case(unittest.TestCase):
-    """Print progress lines under the test's name in the verbose listing."""
-
-    def setUp(self):
-        self.reported = False
-
-    def tearDown(self):
-        if self.reported:
-            print(file=sys.stderr, flush=True)
-
-    def report(self, text):
-        print(f"\n    {text}", end="", file=sys.stderr, flush=True)
-        self.reported = True
+Case = ProgressCase
 
 
 class SineTests(Case):

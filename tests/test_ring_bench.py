@@ -11,9 +11,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 POST = ROOT / "benches" / "ring_bench.py"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import ring_bench
 from frequency import MeasurementError
+from progress import ProgressCase
 
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
 
@@ -78,19 +80,8 @@ def run_post(path):
     return subprocess.run([sys.executable, str(POST), str(path)], capture_output=True, text=True)
 
 
-class Case(unittest.TestCase):
-    """Print progress lines under the test's name in the verbose listing."""
-
-    def setUp(self):
-        self.reported = False
-
-    def tearDown(self):
-        if self.reported:
-            print(file=sys.stderr, flush=True)
-
-    def report(self, text):
-        print(f"\n    {text}", end="", file=sys.stderr, flush=True)
-        self.reported = True
+class Case(ProgressCase):
+    """Ring bench case with made-up runs."""
 
     def figures_of(self, **options):
         times, columns = made_up_run(**options)

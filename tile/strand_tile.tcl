@@ -361,6 +361,20 @@ proc strand_tile::pin {name layer x1 y1 x2 y2} {
     select clear
 }
 
+# Number the ports in order, then save the cell and write its GDS
+proc strand_tile::write_cell {name ports build} {
+    set index 1
+    foreach net $ports {
+        port $net index $index
+        incr index
+    }
+    select top cell
+    puts "$name box: [box values]"
+    cd [file join $build mag]
+    save $name
+    gds write [file join $build gds $name.gds]
+}
+
 # Close a guard ring around an inner rectangle
 #
 # kind is p (p+ on VSS) or n (n+ in n-well on VDD). The inner rectangle
