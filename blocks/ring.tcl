@@ -97,13 +97,6 @@ set pmos_row {
     {pfet_w1_l8_dummy VDD VDD VDD}
     {pfet_w1_l0p5 VDD ENB EN}
 }
-proc cells_of {units} {
-    set cells {}
-    foreach unit $units {
-        lappend cells [lindex $unit 0]
-    }
-    return $cells
-}
 set margin 1.0
 set riser_pitch 0.9
 set widest [expr {max([row_width [cells_of $nmos_row]], [row_width [cells_of $pmos_row]])}]

@@ -43,14 +43,6 @@ if {abs([dict get $centres A] - [dict get $centres B]) > 0.005} {
     error "pair rows are not common-centroid: $centres"
 }
 
-proc cells_of {units} {
-    set cells {}
-    foreach unit $units {
-        lappend cells [lindex $unit 0]
-    }
-    return $cells
-}
-
 set margin 1.0
 set widest [expr {max([row_width [cells_of $tail_units]], [row_width [cells_of $pair_units]], [row_width [cells_of $load_units]])}]
 set inner_width [expr {ceil($widest + 2 * $margin)}]

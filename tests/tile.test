@@ -133,5 +133,24 @@ test straps-5 {straps apart in height pass} {
     strand_tile::check_straps {{A 0 0 0.28 1} {B 0 1.14 0.28 2}}
 } 2
 
+# Leaf cells of a unit list
+test cells-of-1 {cells are taken in order} {
+    strand_tile::cells_of {{nfet_w2_l8_dummy VSS VSS VSS} {nfet_w2_l8 RS VBIAS TAIL_GATE}}
+} {nfet_w2_l8_dummy nfet_w2_l8}
+
+# Finger cells of the ring
+test finger-ring-1 {a 0.5 um switch finger is 1.9 um wide} {
+    dict get [strand_tile::finger_geometry nfet_w2_l0p5] pitch
+} 1.900
+test finger-ring-2 {the switch finger's drain strap sits at 1.425 um} {
+    dict get [strand_tile::finger_geometry nfet_w1_l0p5] D
+} 1.425
+test finger-ring-3 {the replica finger is 17.4 um wide} {
+    dict get [strand_tile::finger_geometry pfet_w1_l16] pitch
+} 17.400
+test finger-ring-4 {an unknown finger cell fails} -body {
+    strand_tile::finger_geometry pfet_w1_l0p4
+} -returnCodes error -result {no finger cell named 'pfet_w1_l0p4'}
+
 cleanupTests
 exit [expr {$tcltest::numTests(Failed) > 0}]

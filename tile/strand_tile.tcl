@@ -132,6 +132,15 @@ proc strand_tile::finger_geometry {cell} {
     return $info
 }
 
+# Leaf cell names of a list of units
+proc strand_tile::cells_of {units} {
+    set cells {}
+    foreach unit $units {
+        lappend cells [lindex $unit 0]
+    }
+    return $cells
+}
+
 # Width of a row of finger cells
 proc strand_tile::row_width {cells} {
     set total 0.0
