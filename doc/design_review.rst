@@ -135,7 +135,7 @@ The five cases were run as short schematic studies, which you can repeat with ``
      - The 0.5 ns step cap made the proxy 1.85 times slower, so the budget came to about 68 minutes on 2 cores.
      - breaks the CI budget
      - Budget at 9 s per simulated microsecond, a centre run of about 2 us from a deterministic start, and stretch rows at tt only in CI.
-     - The equations bench ``equations`` (``benches/equations.sp``, ``tests/test_equations.py``) runs its stretch rows at tt only, in about 2.6 minutes of one core. The [spice] options select ngspice's KLU solver, which ran a transient of the extracted ring 3.9 times faster than the default solver. ``.ci/run`` took 9 minutes 30 seconds under ``taskset -c 0,1``. The timing with all 120 mismatch samples waits for the centre bench, and the extracted ring's VSS net of about 7800 resistors is a cost the channel's benches must budget (Ring cell, section Layout).
+     - The equations bench ``equations`` (``benches/equations.sp``, ``tests/test_equations.py``) runs its stretch rows at tt only, in about 2.6 minutes of one core. The [spice] options select ngspice's KLU solver, whose analysis of an extracted ring transient ran 3.9 times faster than the default solver's in a one-off timing run (Ring cell, section Layout). ``.ci/run`` took 9 minutes 30 seconds under ``taskset -c 0,1``. The timing with all 120 mismatch samples waits for the centre bench, and the extracted ring's VSS net of about 7800 resistors is a cost the channel's benches must budget (Ring cell, section Layout).
      - partly covered, centre bench open
    * - DR-16, centre window too short for the detector's counts
      - The rings give 15 to 18 qualified periods in 2.5 us after EN, so 10 settling and 20 measured periods read 0 at every corner.
