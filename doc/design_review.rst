@@ -93,7 +93,7 @@ The five cases were run as short schematic studies, which you can repeat with ``
      - The planned runs came to about 64 minutes on 2 cores before DRC, LVS and the primitives.
      - breaks the CI budget
      - Stepped input plateaus, one centre bench for two rows, fixed short-form counts, and a run-count table in the plan.
-     - ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` took 9 minutes 30 seconds for this release (177 tests and the sign-off run), against the 45-minute budget. The channel's benches will add most of the runs.
+     - ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` took 7 minutes 55 seconds for this release (182 tests and the sign-off run), against the 45-minute budget. The channel's benches will add most of the runs.
      - covered for this release, channel benches open
    * - Second review, case 1: ring lock near balance
      - Coupling of 0.1 fF between the rings locks inputs within about 78 uV of balance, and a short transient cannot show a lock that takes about 76 us to pull in.
@@ -135,7 +135,7 @@ The five cases were run as short schematic studies, which you can repeat with ``
      - The 0.5 ns step cap made the proxy 1.85 times slower, so the budget came to about 68 minutes on 2 cores.
      - breaks the CI budget
      - Budget at 9 s per simulated microsecond, a centre run of about 2 us from a deterministic start, and stretch rows at tt only in CI.
-     - The equations bench ``equations`` (``benches/equations.sp``, ``tests/test_equations.py``) runs its stretch rows at tt only, in about 2.6 minutes of one core. The [spice] options select ngspice's KLU solver, whose analysis of an extracted ring transient ran 3.9 times faster than the default solver's in a one-off timing run (Ring cell, section Layout). ``.ci/run`` took 9 minutes 30 seconds under ``taskset -c 0,1``. The timing with all 120 mismatch samples waits for the centre bench, and the extracted ring's VSS net of about 7800 resistors is a cost the channel's benches must budget (Ring cell, section Layout).
+     - The equations bench ``equations`` (``benches/equations.sp``, ``tests/test_equations.py``) runs its stretch rows at tt only, in about 2.6 minutes of one core. The [spice] options select ngspice's KLU solver, whose analysis of an extracted ring transient ran 3.9 times faster than the default solver's in a one-off timing run (Ring cell, section Layout). ``.ci/run`` took 7 minutes 55 seconds under ``taskset -c 0,1``. The timing with all 120 mismatch samples waits for the centre bench, and the extracted ring's VSS net of about 7800 resistors is a cost the channel's benches must budget (Ring cell, section Layout).
      - partly covered, centre bench open
    * - DR-16, centre window too short for the detector's counts
      - The rings give 15 to 18 qualified periods in 2.5 us after EN, so 10 settling and 20 measured periods read 0 at every corner.
