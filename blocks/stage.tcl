@@ -5,10 +5,7 @@ lappend auto_path [file join $root tile]
 package require strand_tile
 namespace import strand_tile::*
 
-set build [expr {[info exists env(STRAND_BUILD)] ? $env(STRAND_BUILD) : [file join $root build]}]
-file mkdir [file join $build mag] [file join $build gds]
-addpath [file join $root leaf]
-drc off
+set build [start_block $root]
 
 load stage -force
 

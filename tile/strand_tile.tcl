@@ -370,6 +370,18 @@ proc strand_tile::pin {name layer x1 y1 x2 y2} {
     select clear
 }
 
+# Prepare a block build and return its build folder
+#
+# STRAND_BUILD, which the Makefile sets, names the build folder.
+proc strand_tile::start_block {root} {
+    global env
+    set build [expr {[info exists env(STRAND_BUILD)] ? $env(STRAND_BUILD) : [file join $root build]}]
+    file mkdir [file join $build mag] [file join $build gds]
+    addpath [file join $root leaf]
+    drc off
+    return $build
+}
+
 # Number the ports in order, then save the cell and write its GDS
 proc strand_tile::write_cell {name ports build} {
     set index 1
