@@ -1,0 +1,5 @@
+* ring B only
+.subckt channel RB_S1P RB_S1N VSS
+X0 RB_S1P RB_S1N xringb_t1 VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.9 pd=4.9 as=0.9 ps=4.9 w=2 l=8
+Cw0 RB_S1P VSS 3e-15
+.ends channel

@@ -1,0 +1,5 @@
+* a capacitor after the subcircuit
+.subckt channel RA_S1P RB_S1P VSS
+Cw0 RA_S1P RB_S1P 1e-18
+.ends channel
+Cw1 RA_S1P RB_S1P 5e-18
