@@ -31,6 +31,11 @@ namespace eval strand_tile {
         pfet_w1_l8       {kind p w 1 l 8 dummy 0}
         pfet_w1_l8_dummy {kind p w 1 l 8 dummy 1}
         pfet_w1_l16      {kind p w 1 l 16 dummy 0}
+        pfet_w1_l16_dummy {kind p w 1 l 16 dummy 1}
+        pfet_w4_l4       {kind p w 4 l 4 dummy 0}
+        pfet_w4_l4_dummy {kind p w 4 l 4 dummy 1}
+        pfet_w4_l8       {kind p w 4 l 8 dummy 0}
+        pfet_w4_l8_dummy {kind p w 4 l 8 dummy 1}
         nfet_w2_l0p5     {kind n w 2 l 0.5 dummy 0}
         nfet_w1_l0p5     {kind n w 1 l 0.5 dummy 0}
         pfet_w1_l0p5     {kind p w 1 l 0.5 dummy 0}
