@@ -152,5 +152,29 @@ test finger-ring-4 {an unknown finger cell fails} -body {
     strand_tile::finger_geometry pfet_w1_l0p4
 } -returnCodes error -result {no finger cell named 'pfet_w1_l0p4'}
 
+# Guard-ring pieces with and without contacts
+test ring-piece-1 {the first piece of a side carries contacts} {
+    strand_tile::ring_piece p h 0 10
+} ring_p_h
+test ring-piece-2 {pieces between contact pieces are bare} {
+    list [strand_tile::ring_piece n v 1 10] [strand_tile::ring_piece n v 3 10]
+} {ring_n_v_bare ring_n_v_bare}
+test ring-piece-3 {every fourth piece and the last carry contacts} {
+    set pieces {}
+    for {set index 0} {$index < 10} {incr index} {
+        lappend pieces [string match *_bare [strand_tile::ring_piece p v $index 10]]
+    }
+    set pieces
+} {0 1 1 1 0 1 1 1 0 0}
+test ring-piece-4 {a side of one piece has contacts} {
+    strand_tile::ring_piece n h 0 1
+} ring_n_h
+test ring-piece-5 {a position past the side fails} -body {
+    strand_tile::ring_piece p h 10 10
+} -returnCodes error -result {piece 10 is outside a side of 10 pieces}
+test ring-piece-6 {a side of zero pieces fails} -body {
+    strand_tile::ring_piece p h 0 0
+} -returnCodes error -result {piece count is zero units}
+
 cleanupTests
 exit [expr {$tcltest::numTests(Failed) > 0}]

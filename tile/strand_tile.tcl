@@ -21,6 +21,7 @@ namespace eval strand_tile {
     variable m3_width 0.34
     variable m4_width 0.4
     variable m1_spacing 0.14
+    variable contact_every 4
 
     # Leaf cells made of fingers, with their device, width and length
     variable fingers {
@@ -401,6 +402,22 @@ proc strand_tile::write_cell {name ports build} {
     gds write [file join $build gds $name.gds]
 }
 
+# Leaf piece at one position along a ring side
+#
+# Only every contact_every-th piece and the last carry contacts, so that
+# the extracted VSS and VDD nets hold fewer resistors.
+proc strand_tile::ring_piece {kind side index count} {
+    variable contact_every
+    check_count $count "piece count"
+    if {$index < 0 || $index >= $count} {
+        error "piece $index is outside a side of $count pieces"
+    }
+    if {$index % $contact_every == 0 || $index == $count - 1} {
+        return ring_${kind}_${side}
+    }
+    return ring_${kind}_${side}_bare
+}
+
 # Close a guard ring around an inner rectangle
 #
 # kind is p (p+ on VSS) or n (n+ in n-well on VDD). The inner rectangle
@@ -429,13 +446,15 @@ proc strand_tile::guard_ring {kind llx lly urx ury} {
     # Straight pieces
     for {set index 0} {$index < $across} {incr index} {
         set x [expr {$llx + $index * $ring_pitch}]
-        place ring_${kind}_h $x [expr {$lly - $w}]
-        place ring_${kind}_h $x $ury
+        set piece [ring_piece $kind h $index $across]
+        place $piece $x [expr {$lly - $w}]
+        place $piece $x $ury
     }
     for {set index 0} {$index < $up} {incr index} {
         set y [expr {$lly + $index * $ring_pitch}]
-        place ring_${kind}_v [expr {$llx - $w}] $y
-        place ring_${kind}_v $urx $y
+        set piece [ring_piece $kind v $index $up]
+        place $piece [expr {$llx - $w}] $y
+        place $piece $urx $y
     }
 
     # Fill the n-well inside an n+ ring

@@ -1,0 +1,8 @@
+magic
+tech sky130A
+magscale 1 2
+<< mvpsubdiff >>
+rect 0 0 82 200
+<< metal1 >>
+rect 0 0 82 200
+<< end >>
