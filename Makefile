@@ -4,12 +4,12 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-BLOCKS := stage ring
-SCHEMATICS := stage ring
+BLOCKS := stage ring gm bias channel
+SCHEMATICS := stage ring gm bias channel
 LEAVES := $(wildcard leaf/*.mag)
 TILE := $(wildcard tile/*.tcl)
 
-.PHONY: all layouts netlists test signoff step-check clean
+.PHONY: all layouts netlists test signoff step-check picture clean
 
 all: layouts netlists
 
@@ -18,11 +18,15 @@ layouts: $(BLOCKS:%=build/mag/%.mag)
 
 build/mag/%.mag: blocks/%.tcl $(LEAVES) $(TILE)
 	@mkdir -p build/mag build/gds
+	@rm -f $@ build/gds/$*.gds
 	STRAND_BUILD=$(CURDIR)/build $(MAGIC) blocks/$*.tcl </dev/null > build/mag/$*.log 2>&1 || { tail -40 build/mag/$*.log; exit 1; }
 	@test -f $@ || { echo "no layout written for $*"; tail -40 build/mag/$*.log; exit 1; }
 
 # The ring places the built stage
 build/mag/ring.mag: build/mag/stage.mag
+
+# The channel places the built rings, transconductor and bias mirror
+build/mag/channel.mag: build/mag/ring.mag build/mag/gm.mag build/mag/bias.mag
 
 # Netlists
 netlists: $(SCHEMATICS:%=build/netlist/%.spice)
@@ -30,12 +34,21 @@ netlists: $(SCHEMATICS:%=build/netlist/%.spice)
 # The ring's schematic uses the stage symbol
 build/netlist/ring.spice: schematics/stage.sch schematics/stage.sym
 
+# The channel's schematic uses the block symbols
+build/netlist/channel.spice: $(foreach block,stage ring gm bias,schematics/$(block).sch schematics/$(block).sym)
+
 build/netlist/%.spice: schematics/%.sch schematics/%.sym
 	@mkdir -p build/netlist build/xschem-home/.xschem
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
 	    --tcl 'set undo_type memory; set lvs_netlist 1; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/schematics' -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1 \
 	    || { cat build/netlist/$*.log; exit 1; }
 	@test -s $@ || { echo "no netlist written for $*"; cat build/netlist/$*.log; exit 1; }
+
+# Picture of the channel layout for its note
+picture: doc/channel.png
+
+doc/channel.png: build/mag/channel.mag doc/picture.py
+	$(PYTHON_EXE) doc/picture.py build/gds/channel.gds $@ 900 420
 
 test:
 	tests/run

@@ -9,16 +9,22 @@ E {}
 T {Ring of four delay stages} -300 -360 0 0 0.5 0.5 {}
 T {feedback crossed at stage 1} -300 -300 0 0 0.3 0.3 {}
 T {tail switches} -300 250 0 0 0.3 0.3 {}
-T {replica and its mirror device} 1500 -300 0 0 0.3 0.3 {}
+T {replica and its mirror device, on while EN is low} 1500 -300 0 0 0.3 0.3 {}
 T {enable inverter} 1500 250 0 0 0.3 0.3 {}
 T {N pull-downs and P balance devices} -300 550 0 0 0.3 0.3 {}
-C {devices/opin.sym} -600 -300 0 0 {name=p1 lab=OUTP}
-C {devices/opin.sym} -600 -260 0 0 {name=p2 lab=OUTN}
-C {devices/ipin.sym} -660 -220 0 0 {name=p3 lab=EN}
-C {devices/ipin.sym} -660 -180 0 0 {name=p4 lab=TAIL_GATE}
-C {devices/opin.sym} -600 -140 0 0 {name=p5 lab=VBIAS}
-C {devices/iopin.sym} -600 -100 0 0 {name=p6 lab=VDD}
-C {devices/iopin.sym} -600 -60 0 0 {name=p7 lab=VSS}
+C {devices/opin.sym} -600 -780 0 0 {name=pp1 lab=OUTP}
+C {devices/opin.sym} -600 -740 0 0 {name=pp2 lab=OUTN}
+C {devices/opin.sym} -600 -700 0 0 {name=pp3 lab=S1P}
+C {devices/opin.sym} -600 -660 0 0 {name=pp4 lab=S1N}
+C {devices/opin.sym} -600 -620 0 0 {name=pp5 lab=S2P}
+C {devices/opin.sym} -600 -580 0 0 {name=pp6 lab=S2N}
+C {devices/opin.sym} -600 -540 0 0 {name=pp7 lab=S3P}
+C {devices/opin.sym} -600 -500 0 0 {name=pp8 lab=S3N}
+C {devices/ipin.sym} -660 -460 0 0 {name=pp9 lab=EN}
+C {devices/ipin.sym} -660 -420 0 0 {name=pp10 lab=TAIL_GATE}
+C {devices/opin.sym} -600 -380 0 0 {name=pp11 lab=VBIAS}
+C {devices/iopin.sym} -600 -340 0 0 {name=pp12 lab=VDD}
+C {devices/iopin.sym} -600 -300 0 0 {name=pp13 lab=VSS}
 C {stage.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} -100 -20 0 0 {name=p10 lab=OUTN}
 C {devices/lab_pin.sym} -100 20 0 0 {name=p11 lab=OUTP}
@@ -203,42 +209,6 @@ C {devices/lab_pin.sym} 1420 620 0 1 {name=p90 lab=OUTP}
 C {devices/lab_pin.sym} 1380 650 0 0 {name=p91 lab=VSS}
 C {devices/lab_pin.sym} 1420 680 0 1 {name=p92 lab=VSS}
 C {devices/lab_pin.sym} 1420 650 0 1 {name=p93 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -200 0 0 {name=MREP
-W=1
-L=16
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 -230 0 1 {name=p94 lab=VDD}
-C {devices/lab_pin.sym} 1580 -200 0 0 {name=p95 lab=VBIAS}
-C {devices/lab_pin.sym} 1620 -170 0 1 {name=p96 lab=VBIAS}
-C {devices/lab_pin.sym} 1620 -200 0 1 {name=p97 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 -50 0 0 {name=MMR
-W=2
-L=8
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 -80 0 1 {name=p98 lab=VBIAS}
-C {devices/lab_pin.sym} 1580 -50 0 0 {name=p99 lab=TAIL_GATE}
-C {devices/lab_pin.sym} 1620 -20 0 1 {name=p100 lab=RS}
-C {devices/lab_pin.sym} 1620 -50 0 1 {name=p101 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 100 0 0 {name=MSR
-W=2
-L=0.5
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 70 0 1 {name=p102 lab=RS}
-C {devices/lab_pin.sym} 1580 100 0 0 {name=p103 lab=EN}
-C {devices/lab_pin.sym} 1620 130 0 1 {name=p104 lab=VSS}
-C {devices/lab_pin.sym} 1620 100 0 1 {name=p105 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 350 0 0 {name=MINP
 W=1
 L=0.5
@@ -263,3 +233,89 @@ C {devices/lab_pin.sym} 1620 470 0 1 {name=p110 lab=ENB}
 C {devices/lab_pin.sym} 1580 500 0 0 {name=p111 lab=EN}
 C {devices/lab_pin.sym} 1620 530 0 1 {name=p112 lab=VSS}
 C {devices/lab_pin.sym} 1620 500 0 1 {name=p113 lab=VSS}
+T {replica, three levels of three units} 1500 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -600 0 0 {name=MREP1
+W=1
+L=16
+nf=1
+mult=3
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -630 0 1 {name=p500 lab=Q1}
+C {devices/lab_pin.sym} 1580 -600 0 0 {name=p501 lab=VBIAS}
+C {devices/lab_pin.sym} 1620 -570 0 1 {name=p502 lab=VBIAS}
+C {devices/lab_pin.sym} 1620 -600 0 1 {name=p503 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -500 0 0 {name=MREP2
+W=1
+L=16
+nf=1
+mult=3
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -530 0 1 {name=p504 lab=Q2}
+C {devices/lab_pin.sym} 1580 -500 0 0 {name=p505 lab=VBIAS}
+C {devices/lab_pin.sym} 1620 -470 0 1 {name=p506 lab=Q1}
+C {devices/lab_pin.sym} 1620 -500 0 1 {name=p507 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -400 0 0 {name=MREP3
+W=1
+L=16
+nf=1
+mult=3
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -430 0 1 {name=p508 lab=VDD}
+C {devices/lab_pin.sym} 1580 -400 0 0 {name=p509 lab=VBIAS}
+C {devices/lab_pin.sym} 1620 -370 0 1 {name=p510 lab=Q2}
+C {devices/lab_pin.sym} 1620 -400 0 1 {name=p511 lab=VDD}
+T {replica mirror device, four levels of four tail units} 1900 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 -600 0 0 {name=MMR1
+W=2
+L=8
+nf=1
+mult=4
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -630 0 1 {name=p512 lab=VBIAS}
+C {devices/lab_pin.sym} 1980 -600 0 0 {name=p513 lab=TAIL_GATE}
+C {devices/lab_pin.sym} 2020 -570 0 1 {name=p514 lab=R1}
+C {devices/lab_pin.sym} 2020 -600 0 1 {name=p515 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 -500 0 0 {name=MMR2
+W=2
+L=8
+nf=1
+mult=4
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -530 0 1 {name=p516 lab=R1}
+C {devices/lab_pin.sym} 1980 -500 0 0 {name=p517 lab=TAIL_GATE}
+C {devices/lab_pin.sym} 2020 -470 0 1 {name=p518 lab=R2}
+C {devices/lab_pin.sym} 2020 -500 0 1 {name=p519 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 -400 0 0 {name=MMR3
+W=2
+L=8
+nf=1
+mult=4
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -430 0 1 {name=p520 lab=R2}
+C {devices/lab_pin.sym} 1980 -400 0 0 {name=p521 lab=TAIL_GATE}
+C {devices/lab_pin.sym} 2020 -370 0 1 {name=p522 lab=R3}
+C {devices/lab_pin.sym} 2020 -400 0 1 {name=p523 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 -300 0 0 {name=MMR4
+W=2
+L=8
+nf=1
+mult=4
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -330 0 1 {name=p524 lab=R3}
+C {devices/lab_pin.sym} 1980 -300 0 0 {name=p525 lab=TAIL_GATE}
+C {devices/lab_pin.sym} 2020 -270 0 1 {name=p526 lab=VSS}
+C {devices/lab_pin.sym} 2020 -300 0 1 {name=p527 lab=VSS}

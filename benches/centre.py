@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Centre bench figures"""
+
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from channel_post import FLOOR, PERIODS, SETTLE, check_end, default_path, read_columns
+from frequency import MeasurementError, measure, qualified_crossings
+
+# Vectors of benches/centre.sp after the time
+VECTORS = ("v(outa_p)", "v(outa_n)", "v(outb_p)", "v(outb_n)")
+RINGS = (("A", "v(outa_p)", "v(outa_n)"), ("B", "v(outb_p)", "v(outb_n)"))
+
+# End of the deck's transient
+RUN_END = 2.3e-6
+
+# Mismatch printed when a ring does not oscillate, the largest a pair can read
+FAILED_MISMATCH = 200.0
+
+
+def figures(times, columns):
+    """Return the bench's figures as (name, value) pairs and its notes."""
+    values = []
+    notes = []
+    frequencies = {}
+    for ring, pname, nname in RINGS:
+        vd = [high - low for high, low in zip(columns[pname], columns[nname])]
+        result = measure(times, vd, FLOOR, SETTLE, PERIODS)
+        _, available = qualified_crossings(times, vd, FLOOR)
+        notes.append(f"f0 ring {ring}: {result.note}, {available} in the run")
+        frequencies[ring] = result.frequency
+        values.append(("f0_mhz", result.frequency / 1e6))
+        values.append((f"swing_{ring.lower()}_v", result.swing))
+
+    # Mismatch of ring A against ring B, signed
+    fa, fb = frequencies["A"], frequencies["B"]
+    if fa > 0 and fb > 0:
+        values.append(("ring_mismatch_pct", 100 * (fa - fb) / ((fa + fb) / 2)))
+    else:
+        stopped = [ring for ring, _, _ in RINGS if frequencies[ring] <= 0]
+        which = "rings A and B" if len(stopped) == 2 else f"ring {stopped[0]}"
+        notes.append(f"ring_mismatch: {which} without qualified oscillation, "
+                     f"so the mismatch cannot be measured and reads {FAILED_MISMATCH:g}")
+        values.append(("ring_mismatch_pct", FAILED_MISMATCH))
+    return values, notes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of the centre bench from its wrdata file.")
+    parser.add_argument("file", nargs="?", default=default_path("centre.txt"),
+                        help="wrdata file of benches/centre.sp (default: centre.txt in $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        times, columns = read_columns(arguments.file, VECTORS)
+        check_end(arguments.file, times, RUN_END)
+        values, notes = figures(times, columns)
+    except MeasurementError as error:
+        print(f"centre.py: error: {error}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print(note)
+    for name, value in values:
+        print(f"{name} = {value:.9g}" if name == "f0_mhz" else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

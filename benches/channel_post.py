@@ -1,0 +1,80 @@
+"""Channel bench post-processing"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from frequency import MeasurementError, check_samples, read_wrdata
+
+# Half the designed differential swing of 1 V
+FLOOR = 0.5
+SETTLE = 3
+PERIODS = 7
+
+
+# Reading a run
+
+def read_columns(path, names):
+    """Return the time and the named columns of a wrdata file written with wr_vecnames.
+
+    The header must name exactly the vectors given, after the time, so a deck
+    that writes other vectors or a file that lost its header fails here.
+    """
+    try:
+        with open(path) as stream:
+            header = stream.readline().split()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from error
+    expected = ["time"] + list(names)
+    if header != expected:
+        raise MeasurementError(f"{path}: header names {' '.join(header) or 'nothing'}, "
+                               f"expected {' '.join(expected)}")
+
+    times = None
+    columns = {}
+    for column, name in enumerate(names, 1):
+        column_times, values = read_wrdata(path, column)
+        try:
+            check_samples(column_times, values)
+        except MeasurementError as error:
+            raise MeasurementError(f"{path}: {name}: {error}") from None
+        if times is None:
+            times = column_times
+        columns[name] = values
+    return times, columns
+
+
+def check_end(path, times, end):
+    """Fail a run that stops before the deck's transient ends."""
+    if times[-1] < end * (1 - 1e-9):
+        raise MeasurementError(f"{path}: the run ends at {times[-1] * 1e6:.4g} us, "
+                               f"before the transient's end at {end * 1e6:.4g} us")
+
+
+def default_path(name):
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
+# Time averages
+
+def time_mean(times, values, start, stop):
+    """Mean of the piecewise linear values between the times start and stop."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasurementError(f"averaging window {start!r} to {stop!r} is not inside the run")
+
+    # Interpolate at both ends and integrate the samples between
+    def value_at(time, index):
+        fraction = (time - times[index - 1]) / (times[index] - times[index - 1])
+        return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+    index = 1
+    while times[index] < start:
+        index += 1
+    area = 0.0
+    time, value = start, value_at(start, index)
+    while times[index] < stop:
+        area += (value + values[index]) / 2 * (times[index] - time)
+        time, value = times[index], values[index]
+        index += 1
+    area += (value + value_at(stop, index)) / 2 * (stop - time)
+    return area / (stop - start)
