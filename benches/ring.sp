@@ -1,7 +1,7 @@
 Ring cell from the disabled state
 
 * Ring on its own supply
-xring outp outn en tail_gate vbias vdd_ring 0 ring
+xring outp outn s1p s1n s2p s2n s3p s3n en tail_gate vbias vdd_ring 0 ring
 vring vdd_ring 0 {vdd}
 
 * Counter input load
@@ -31,7 +31,7 @@ save all @m.xsat.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 tran 0.5n 5u 0 0.5n
 set wr_singlescale
 set wr_vecnames
-wrdata ring.txt v(xring.s1p) v(xring.s1n) v(xring.s2p) v(xring.s2n) v(xring.s3p) v(xring.s3n) v(outp) v(outn) v(en) v(vbias) v(xring.t1) v(xring.x1.cs) i(vring) @m.xsat.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+wrdata ring.txt v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(outp) v(outn) v(en) v(vbias) v(xring.t1) v(xring.x1.cs) i(vring) @m.xsat.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 quit
 .endc
 .end

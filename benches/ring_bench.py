@@ -152,6 +152,8 @@ def figures(times, columns):
         values.append(("switch_share_pct", 100.0))
 
     # Disabled state just before EN rises
+    values.append(("vbias_pre_v", columns[VBIAS][before]))
+    values.append(("idd_pre_ua", -columns[SUPPLY_CURRENT][before] * 1e6))
     disabled_ok = 1
     for stage in range(4):
         pre = difference(columns, stage)[before]

@@ -81,58 +81,138 @@ for {set index 0} {$index < 4} {incr index} {
 set last_x [lindex $stage_x end]
 
 # Side column left of stage 1
-set nmos_row {
-    {nfet_w2_l8_dummy VSS VSS VSS}
-    {nfet_w2_l8 RS VBIAS TAIL_GATE}
-    {nfet_w2_l8_dummy VSS VSS VSS}
-    {nfet_w2_l0p5 VSS RS EN}
-    {nfet_w1_l0p5 VSS ENB EN}
-}
-set pmos_row {
-    {pfet_w1_l8_dummy VDD VDD VDD}
-    {pfet_w1_l16 VDD VBIAS VBIAS}
-    {pfet_w1_l8_dummy VDD VDD VDD}
-    {pfet_w1_l0p5 VDD ENB EN}
-}
+#
+# The replica MREP is three series levels of three pfet_w1_l16 units and its
+# mirror device MMR four series levels of four nfet_w2_l8 units. A level's
+# units share one row, and the nets between levels (Q1, Q2, R1 to R3) are
+# tracks in the channels between the rows. MINP and MINN make ENB.
+set mirror_upper [concat \
+    [list {nfet_w2_l8_dummy VSS VSS VSS}] \
+    [lrepeat 4 {nfet_w2_l8 R2 R1 TAIL_GATE}] \
+    [lrepeat 4 {nfet_w2_l8 R1 VBIAS TAIL_GATE}] \
+    [list {nfet_w2_l8_dummy VSS VSS VSS}]]
+set mirror_lower [concat \
+    [list {nfet_w2_l8_dummy VSS VSS VSS}] \
+    [lrepeat 4 {nfet_w2_l8 R3 R2 TAIL_GATE}] \
+    [lrepeat 4 {nfet_w2_l8 VSS R3 TAIL_GATE}] \
+    [list {nfet_w2_l8_dummy VSS VSS VSS}] \
+    [list {nfet_w1_l0p5 VSS ENB EN}]]
+set replica_upper [with_dummies [lrepeat 3 {pfet_w1_l16 Q1 VBIAS VBIAS}] {pfet_w1_l16_dummy VDD VDD VDD}]
+set replica_middle [with_dummies [lrepeat 3 {pfet_w1_l16 Q2 Q1 VBIAS}] {pfet_w1_l16_dummy VDD VDD VDD}]
+set replica_lower [concat \
+    [with_dummies [lrepeat 3 {pfet_w1_l16 VDD Q2 VBIAS}] {pfet_w1_l16_dummy VDD VDD VDD}] \
+    [list {pfet_w1_l0p5 VDD ENB EN}]]
+
 set margin 1.0
 set riser_pitch 0.9
-set widest [expr {max([row_width [cells_of $nmos_row]], [row_width [cells_of $pmos_row]])}]
-set side_width [expr {ceil($margin + $widest + 1.2 + 2 * $riser_pitch + 1.2)}]
-set side_right [expr {$stage_ring_left - 0.7 - $ring_width}]
+set widest 0.0
+foreach units [list $mirror_upper $mirror_lower $replica_upper $replica_middle $replica_lower] {
+    set widest [expr {max($widest, [row_width [cells_of $units]])}]
+}
+set replica_width [row_width [cells_of $replica_lower]]
+set side_width [expr {ceil($margin + $widest + $margin)}]
+
+# Leave a lane between the side column and stage 1 for the EN and ENB risers,
+# as wide as the stage's gap between its p+ and n+ rings, because the side
+# column's n-well faces stage 1's p+ ring across it
+set lane 2.0
+set side_right [expr {$stage_ring_left - $lane - $ring_width}]
 set side_left [expr {$side_right - $side_width}]
 set row_x [expr {$side_left + $margin}]
-set riser_vbias [expr {$row_x + $widest + 1.2}]
-set riser_enb [expr {$riser_vbias + $riser_pitch}]
+
+# Risers: Q2 and VBIAS right of the replica's rows, R2 over the mirror's left
+# dummies, ENB and EN in the lane
+set riser_q2 [expr {$row_x + $replica_width + 0.6}]
+set riser_vbias [expr {$riser_q2 + $riser_pitch}]
+set riser_r2 [expr {$row_x + [dict get [finger_geometry nfet_w2_l8_dummy] pitch] / 2.0}]
+set riser_enb [expr {$side_right + $ring_width + 0.6}]
 set riser_en [expr {$riser_enb + $riser_pitch}]
 
-# Side NMOS: gate channel aligned with the stages' TAIL_GATE track
+# Tie a row-end dummy's source and drain bar to the guard ring beside it
+#
+# The dummies of rows whose channel has no supply track reach their bulk
+# this way, which saves that track's height.
+proc tie_dummy {terminals which ring_x} {
+    set terminal [lindex $terminals [expr {$which eq "first" ? 0 : [llength $terminals] - 2}]]
+    lassign $terminal net x y1 y2
+    if {$which eq "first"} {
+        paint_rect m1 [expr {$ring_x - 0.2}] $y1 [expr {$x + 0.14}] $y2
+    } else {
+        paint_rect m1 [expr {$x - 0.14}] $y1 [expr {$ring_x + 0.2}] $y2
+    }
+}
+
+# Side NMOS: one gate channel on the stages' TAIL_GATE track, a flipped row
+# above it and a row below it, each with its own source and drain channel
+set mirror_w [dict get [finger_geometry nfet_w2_l8] w]
 set side_gate_bottom [expr {$tail_gate_y - 1.06}]
 set side_gate_tracks [track_positions {EN TAIL_GATE} $side_gate_bottom]
 set side_gate_top [expr {$side_gate_bottom + [channel_height 2]}]
-set side_nmos_y [expr {$side_gate_top + 2.0 + 1.03}]
-set side_nmos_terminals [row $nmos_row $row_x $side_nmos_y 1]
-set side_middle_bottom [expr {$side_nmos_y + 0.65}]
-set side_middle_tracks [track_positions {RS VSS ENB VBIAS} $side_middle_bottom]
-set side_middle_top [expr {$side_middle_bottom + [channel_height 4]}]
-set side_p_ring [guard_ring p $side_left [expr {$side_gate_bottom - 0.6}] $side_right [expr {$side_middle_top + 0.6}]]
+set upper_y [expr {$side_gate_top + $mirror_w + 1.03}]
+set upper_terminals [row $mirror_upper $row_x $upper_y 1]
+set upper_bottom [expr {$upper_y + 0.65}]
+set upper_tracks [track_positions {R2 R1 VBIAS} $upper_bottom]
+set upper_top [expr {$upper_bottom + [channel_height 3]}]
+set lower_y [expr {$side_gate_bottom - $mirror_w - 1.03}]
+set lower_terminals [row $mirror_lower $row_x $lower_y 0]
+set lower_top [expr {$lower_y - 0.65}]
+set lower_bottom [expr {$lower_top - [channel_height 4]}]
+set lower_tracks [track_positions {VSS R3 R2 ENB} $lower_bottom]
+set nmos_inner_top [expr {$upper_top + 0.6}]
+set nmos_height [expr {ceil($nmos_inner_top - ($lower_bottom - 0.6) - 1e-9)}]
+set side_p_ring [guard_ring p $side_left [expr {$nmos_inner_top - $nmos_height}] $side_right $nmos_inner_top]
 
-# Side PMOS: bias channel aligned with the stages' VBIAS track
+# Side PMOS: the top gate channel on the stages' VBIAS track, then rows
+# upper, middle (flipped) and lower downwards
+set replica_w [dict get [finger_geometry pfet_w1_l16] w]
 set side_bias_bottom [expr {$bias_y - 0.46}]
-set side_bias_tracks [track_positions {VBIAS EN} $side_bias_bottom]
-set side_bias_top [expr {$side_bias_bottom + [channel_height 2]}]
-set side_pmos_y [expr {$side_bias_bottom - 1.03 - 1.0}]
-set side_pmos_terminals [row $pmos_row $row_x $side_pmos_y 0]
-set side_load_top [expr {$side_pmos_y - 0.65}]
-set side_load_bottom [expr {$side_load_top - [channel_height 3]}]
-set side_load_tracks [track_positions {ENB VDD VBIAS} $side_load_bottom]
-set side_n_ring [guard_ring n $side_left [expr {$side_load_bottom - 0.6}] $side_right [expr {$side_bias_top + 0.6}]]
+set side_bias_tracks [track_positions {VBIAS} $side_bias_bottom]
+set side_bias_top [expr {$side_bias_bottom + [channel_height 1]}]
+set replica_upper_y [expr {$side_bias_bottom - $replica_w - 1.03}]
+set replica_upper_terminals [row $replica_upper $row_x $replica_upper_y 0]
+set series_top [expr {$replica_upper_y - 0.65}]
+set series_bottom [expr {$series_top - [channel_height 3]}]
+set series_tracks [track_positions {Q2 Q1 VBIAS} $series_bottom]
+set replica_middle_y [expr {$series_bottom - 0.65}]
+set replica_middle_terminals [row $replica_middle $row_x $replica_middle_y 1]
+set replica_gate_top [expr {$replica_middle_y - $replica_w - 1.03}]
+set replica_gate_bottom [expr {$replica_gate_top - [channel_height 2]}]
+set replica_gate_tracks [track_positions {EN VBIAS} $replica_gate_bottom]
+set replica_lower_y [expr {$replica_gate_bottom - $replica_w - 1.03}]
+set replica_lower_terminals [row $replica_lower $row_x $replica_lower_y 0]
+set supply_top [expr {$replica_lower_y - 0.65}]
+set supply_bottom [expr {$supply_top - [channel_height 3]}]
+set supply_tracks [track_positions {VDD Q2 ENB} $supply_bottom]
+
+# Place the n+ ring as low as its gap to the p+ ring allows
+set pmos_inner_top [expr {$side_bias_top + 0.6}]
+set pmos_lowest [expr {[lindex [dict get $side_p_ring outer] 3] + 2.0 + $ring_width}]
+set pmos_needed [expr {$supply_bottom - 0.6}]
+if {$pmos_lowest > $pmos_needed + 1e-9} {
+    error "the replica's rows do not fit between the mirror device and the VBIAS track"
+}
+set pmos_height [expr {ceil($pmos_inner_top - $pmos_needed - 1e-9)}]
+set pmos_inner_bottom [expr {max($pmos_lowest, $pmos_inner_top - $pmos_height)}]
+set side_n_ring [guard_ring n $side_left $pmos_inner_bottom $side_right [expr {$pmos_inner_bottom + $pmos_height}]]
+
+# Dummies of the rows without a supply track
+tie_dummy $upper_terminals first $side_left
+tie_dummy $upper_terminals last $side_right
+foreach terminals [list $replica_upper_terminals $replica_middle_terminals] {
+    tie_dummy $terminals first $side_left
+    tie_dummy $terminals last $side_right
+}
 
 # Side column straps and tracks
+set replica_terminals [concat $replica_upper_terminals $replica_middle_terminals]
 set side_channels [list \
-    gate [list $side_nmos_terminals $side_gate_tracks $side_gate_bottom $side_gate_top] \
-    middle [list $side_nmos_terminals $side_middle_tracks $side_middle_bottom $side_middle_top] \
-    load [list $side_pmos_terminals $side_load_tracks $side_load_bottom $side_load_top] \
-    bias [list $side_pmos_terminals $side_bias_tracks $side_bias_bottom $side_bias_top]]
+    gate [list [concat $upper_terminals $lower_terminals] $side_gate_tracks $side_gate_bottom $side_gate_top] \
+    upper [list $upper_terminals $upper_tracks $upper_bottom $upper_top] \
+    lower [list $lower_terminals $lower_tracks $lower_bottom $lower_top] \
+    bias [list $replica_upper_terminals $side_bias_tracks $side_bias_bottom $side_bias_top] \
+    series [list $replica_terminals $series_tracks $series_bottom $series_top] \
+    replica_gate [list [concat $replica_middle_terminals $replica_lower_terminals] $replica_gate_tracks $replica_gate_bottom $replica_gate_top] \
+    supply [list $replica_lower_terminals $supply_tracks $supply_bottom $supply_top]]
 set side_reach [dict create]
 foreach {name channel} $side_channels {
     lassign $channel terminals tracks bottom top
@@ -163,18 +243,25 @@ set tail_gate_end [expr {$last_x + [lindex $tail_gate_box 0] + 0.3}]
 set bias_end [expr {$last_x + [lindex $bias_box 0] + 0.3}]
 track [dict get $side_gate_tracks EN] {*}[side_extent gate EN $riser_en]
 track $tail_gate_y {*}[side_extent gate TAIL_GATE $tail_gate_end]
-track [dict get $side_middle_tracks RS] {*}[side_extent middle RS]
-ring_track $side_p_ring [dict get $side_middle_tracks VSS]
-track [dict get $side_middle_tracks ENB] {*}[side_extent middle ENB $riser_enb]
-track [dict get $side_middle_tracks VBIAS] {*}[side_extent middle VBIAS $riser_vbias]
-track [dict get $side_load_tracks ENB] {*}[side_extent load ENB $riser_enb]
-ring_track $side_n_ring [dict get $side_load_tracks VDD]
-track [dict get $side_load_tracks VBIAS] {*}[side_extent load VBIAS $riser_vbias]
-track $bias_y {*}[side_extent bias VBIAS $bias_end]
-track [dict get $side_bias_tracks EN] {*}[side_extent bias EN $riser_en]
+track [dict get $upper_tracks R2] {*}[side_extent upper R2 $riser_r2]
+track [dict get $upper_tracks R1] {*}[side_extent upper R1]
+track [dict get $upper_tracks VBIAS] {*}[side_extent upper VBIAS $riser_vbias]
+ring_track $side_p_ring [dict get $lower_tracks VSS]
+track [dict get $lower_tracks R3] {*}[side_extent lower R3]
+track [dict get $lower_tracks R2] {*}[side_extent lower R2 $riser_r2]
+track [dict get $lower_tracks ENB] {*}[side_extent lower ENB $riser_enb]
+track $bias_y {*}[side_extent bias VBIAS $riser_vbias $bias_end]
+track [dict get $series_tracks Q2] {*}[side_extent series Q2 $riser_q2]
+track [dict get $series_tracks Q1] {*}[side_extent series Q1]
+track [dict get $series_tracks VBIAS] {*}[side_extent series VBIAS $riser_vbias]
+track [dict get $replica_gate_tracks EN] {*}[side_extent replica_gate EN $riser_en]
+track [dict get $replica_gate_tracks VBIAS] {*}[side_extent replica_gate VBIAS $riser_vbias]
+ring_track $side_n_ring [dict get $supply_tracks VDD]
+track [dict get $supply_tracks Q2] {*}[side_extent supply Q2 $riser_q2]
+track [dict get $supply_tracks ENB] {*}[side_extent supply ENB $riser_enb]
 
 # Bottom strip: tail switches, pull-downs and balance devices
-set strip_inner_top [expr {min($stage_bottom, [lindex [dict get $side_p_ring outer] 1]) - 0.7 - $ring_width}]
+set strip_inner_top [expr {$stage_bottom - 0.7 - $ring_width}]
 set strip_sd_top [expr {$strip_inner_top - 0.6}]
 set strip_sd_bottom [expr {$strip_sd_top - [channel_height 2]}]
 set strip_vss_y [expr {$strip_sd_bottom + 0.46}]
@@ -185,7 +272,7 @@ set strip_gate_bottom [expr {$strip_gate_top - [channel_height 3]}]
 set strip_gate_tracks [track_positions {EN ENB VSS} $strip_gate_bottom]
 set strip_height [expr {ceil($strip_inner_top - $strip_gate_bottom + 0.6 - 1e-9)}]
 set strip_right [expr {$last_x + $stage_ring_right - $ring_width}]
-set strip_ring [guard_ring p $side_left [expr {$strip_inner_top - $strip_height}] $strip_right $strip_inner_top]
+set strip_ring [guard_ring p [expr {$stage_ring_left + $ring_width}] [expr {$strip_inner_top - $strip_height}] $strip_right $strip_inner_top]
 
 set strip_terminals {}
 set locals {}
@@ -221,16 +308,26 @@ foreach local $locals {
 }
 
 # Side risers
-riser $riser_vbias [dict get $side_middle_tracks VBIAS] $bias_y
-foreach y [list [dict get $side_middle_tracks VBIAS] [dict get $side_load_tracks VBIAS] $bias_y] {
+riser $riser_vbias [dict get $upper_tracks VBIAS] $bias_y
+foreach y [list [dict get $upper_tracks VBIAS] [dict get $replica_gate_tracks VBIAS] [dict get $series_tracks VBIAS] $bias_y] {
     via2 $riser_vbias $y
 }
-riser $riser_enb [dict get $strip_gate_tracks ENB] [dict get $side_load_tracks ENB]
-foreach y [list [dict get $strip_gate_tracks ENB] [dict get $side_middle_tracks ENB] [dict get $side_load_tracks ENB]] {
+riser $riser_q2 [dict get $supply_tracks Q2] [dict get $series_tracks Q2]
+foreach y [list [dict get $supply_tracks Q2] [dict get $series_tracks Q2]] {
+    via2 $riser_q2 $y
+}
+riser $riser_r2 [dict get $lower_tracks R2] [dict get $upper_tracks R2]
+foreach y [list [dict get $lower_tracks R2] [dict get $upper_tracks R2]] {
+    via2 $riser_r2 $y
+}
+
+# Lane risers down to the strip
+riser $riser_enb [dict get $strip_gate_tracks ENB] [dict get $supply_tracks ENB]
+foreach y [list [dict get $strip_gate_tracks ENB] [dict get $lower_tracks ENB] [dict get $supply_tracks ENB]] {
     via2 $riser_enb $y
 }
-riser $riser_en [dict get $strip_gate_tracks EN] [dict get $side_bias_tracks EN]
-foreach y [list [dict get $strip_gate_tracks EN] [dict get $side_gate_tracks EN] [dict get $side_bias_tracks EN]] {
+riser $riser_en [dict get $strip_gate_tracks EN] [dict get $replica_gate_tracks EN]
+foreach y [list [dict get $strip_gate_tracks EN] [dict get $side_gate_tracks EN] [dict get $replica_gate_tracks EN]] {
     via2 $riser_en $y
 }
 
@@ -283,19 +380,24 @@ for {set index 0} {$index < 3} {incr index} {
     paint_rect mvpsubdiff $left [expr {$stage_bottom - 0.03}] $right [expr {$stage_p_top + 0.03}]
     paint_rect m1 $left $stage_n_bottom $right $stage_n_top
 }
-paint_rect m1 [lindex $side_p_outer 2] $stage_bottom $stage_ring_left [expr {min([lindex $side_p_outer 3], $stage_p_top)}]
-paint_rect m1 [lindex $side_n_outer 2] $stage_n_bottom $stage_ring_left $stage_n_top
 paint_rect m1 $stage_ring_left [lindex $strip_outer 3] [expr {$last_x + $stage_ring_right}] $stage_bottom
-paint_rect m1 [lindex $side_p_outer 0] [lindex $strip_outer 3] [lindex $side_p_outer 2] [lindex $side_p_outer 1]
-paint_rect mvpsubdiff [expr {[lindex $side_p_outer 0] - 0.03}] [lindex $strip_outer 3] $stage_ring_left [lindex $side_p_outer 1]
-paint_rect mvpsubdiff [lindex $side_p_outer 2] [lindex $strip_outer 3] $stage_ring_left [expr {[lindex $side_p_outer 3] + 0.03}]
+paint_rect mvpsubdiff [expr {$stage_ring_left - 0.03}] [lindex $strip_outer 3] [expr {$last_x + $stage_ring_right + 0.03}] $stage_bottom
+
+# Bridge the lane from the side column's rings to the stages
+#
+# The n-well fills the lane beside the stage's n-well, because two HV n-wells
+# must be 2.0 um apart (nwell.8) unless they merge.
+set well_margin 0.35
+paint_rect m1 [lindex $side_p_outer 2] [lindex $side_p_outer 1] $stage_ring_left [lindex $side_p_outer 3]
+paint_rect m1 [lindex $side_n_outer 2] $stage_n_bottom $stage_ring_left [expr {min([lindex $side_n_outer 3], $stage_n_top)}]
+paint_rect nwell [lindex $side_n_outer 2] [expr {$stage_n_bottom - $well_margin}] $stage_ring_left [expr {[lindex $side_n_outer 3] + $well_margin}]
 
 # Pins
 lassign [side_extent gate TAIL_GATE] x1
 pin TAIL_GATE m2 $x1 [expr {$tail_gate_y - 0.16}] [expr {$x1 + 0.3}] [expr {$tail_gate_y + 0.16}]
 lassign [side_extent bias VBIAS] x1
 pin VBIAS m2 $x1 [expr {$bias_y - 0.16}] [expr {$x1 + 0.3}] [expr {$bias_y + 0.16}]
-set en_top [dict get $side_bias_tracks EN]
+set en_top [dict get $replica_gate_tracks EN]
 pin EN m3 [expr {$riser_en - 0.17}] [expr {$en_top - 0.6}] [expr {$riser_en + 0.17}] [expr {$en_top - 0.3}]
 lassign $side_n_outer x1 y1 x2 y2
 pin VDD m1 $x1 [expr {$y2 - $ring_width}] [expr {$x1 + 1.0}] $y2
@@ -310,12 +412,14 @@ foreach x $stage_x index {1 2 3 4} {
         set x2 [expr {$x + $column + 0.17}]
         if {$index == 4} {
             pin OUT$side m3 $x1 [expr {$y - 0.4}] $x2 [expr {$y - 0.1}]
+            box values ${x1}um [expr {$y - 0.9}]um ${x2}um [expr {$y - 0.6}]um
+            label S$index$side c m3
+        } else {
+            pin S$index$side m3 $x1 [expr {$y - 0.9}] $x2 [expr {$y - 0.6}]
         }
-        box values ${x1}um [expr {$y - 0.9}]um ${x2}um [expr {$y - 0.6}]um
-        label S$index$side c m3
     }
 }
 
 # Write the views, ports in the schematic's order
-write_cell ring {OUTP OUTN EN TAIL_GATE VBIAS VDD VSS} $build
+write_cell ring {OUTP OUTN S1P S1N S2P S2N S3P S3N EN TAIL_GATE VBIAS VDD VSS} $build
 quit -noprompt

@@ -18,6 +18,7 @@ from frequency import MeasurementError
 from progress import ProgressCase
 
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
+RING_VIEWS = ("build/mag/ring.mag", "build/netlist/ring.spice", "build/netlist/stage.spice")
 
 # Made-up runs on a 2 ns grid, EN rising over one step from 0.5 us
 STEP = 2e-9
@@ -36,10 +37,12 @@ VDSAT = 0.2
 IDD = 9e-6
 
 
-def made_up_run(pre=PRE, starts=STARTS, swings=(1.0,) * 4, after=AFTER_EN):
+def made_up_run(pre=PRE, starts=STARTS, swings=(1.0,) * 4, after=AFTER_EN, vbias_pre=VBIAS, idd_pre=IDD):
     """Return times and the columns of a ring bench run.
 
     Stage k holds pre[k] while EN is low and sits 10 mV below zero after EN rises.
+    VBIAS is vbias_pre while EN is low and VBIAS after EN rises, and the supply
+    current idd_pre and IDD.
     When starts[k] is not None it then swings as a sine of swings[k] peak-to-peak,
     whose first rise through zero after a full negative half cycle is starts[k] after
     EN crosses half its step. The common source of stage 1 ripples between 1.4 and 1.6 V.
@@ -59,10 +62,10 @@ def made_up_run(pre=PRE, starts=STARTS, swings=(1.0,) * 4, after=AFTER_EN):
             columns[pcol].append(1.65 + vd / 2)
             columns[ncol].append(1.65 - vd / 2)
         columns[ring_bench.EN].append(0.0 if index <= low else SUPPLY)
-        columns[ring_bench.VBIAS].append(VBIAS)
+        columns[ring_bench.VBIAS].append(vbias_pre if index <= low else VBIAS)
         columns[ring_bench.TAIL_SOURCE].append(SWITCH_DROP)
         columns[ring_bench.COMMON_SOURCE].append(1.5 + 0.1 * math.sin(4 * math.pi * t / PERIOD))
-        columns[ring_bench.SUPPLY_CURRENT].append(-IDD)
+        columns[ring_bench.SUPPLY_CURRENT].append(-(idd_pre if index <= low else IDD))
         columns[ring_bench.TAIL_VDSAT].append(VDSAT)
     return times, columns
 
@@ -134,6 +137,37 @@ class RunningRingTests(Case):
                 self.report(f"vdsat {vdsat} V: headroom {values['tail_headroom_v']:.4f} V, "
                             f"switch_share_pct = {values['switch_share_pct']:.4g}")
                 self.assertAlmostEqual(values["switch_share_pct"], share, delta=0.5)
+
+    def test_vbias_before_en(self):
+        # Above the running value, as with the replica off, and below it
+        for vbias_pre in (3.3, 1.0):
+            with self.subTest(vbias_pre=vbias_pre):
+                values, _ = self.figures_of(vbias_pre=vbias_pre)
+                self.report(f"VBIAS {vbias_pre} V before EN: vbias_pre_v = {values['vbias_pre_v']:.4f}, "
+                            f"vbias_v = {values['vbias_v']:.4f}")
+                self.assertAlmostEqual(values["vbias_pre_v"], vbias_pre, places=9)
+                self.assertAlmostEqual(values["vbias_v"], VBIAS, places=9)
+
+    def test_supply_current_before_en(self):
+        # Below the running current and above it
+        for idd_pre in (1e-6, 12e-6):
+            with self.subTest(idd_pre=idd_pre):
+                values, _ = self.figures_of(idd_pre=idd_pre)
+                self.report(f"{idd_pre * 1e6:g} uA before EN: idd_pre_ua = {values['idd_pre_ua']:.4f}, "
+                            f"idd_ua = {values['idd_ua']:.4f}")
+                self.assertAlmostEqual(values["idd_pre_ua"], idd_pre * 1e6, places=6)
+                self.assertAlmostEqual(values["idd_ua"], IDD * 1e6, places=6)
+
+    def test_vbias_before_en_is_the_last_low_sample(self):
+        times, columns = made_up_run()
+
+        # Let VBIAS fall while EN is low, so that each sample differs
+        low = int(round(EN_TIME / STEP))
+        for index in range(low + 1):
+            columns[ring_bench.VBIAS][index] = 2.0 - 0.5 * index / low
+        values = dict(ring_bench.figures(times, columns)[0])
+        self.report(f"VBIAS falling to 1.5 V at EN: vbias_pre_v = {values['vbias_pre_v']:.6f}")
+        self.assertAlmostEqual(values["vbias_pre_v"], 1.5, places=9)
 
     def test_window_is_the_measured_periods(self):
         values, notes = self.figures_of()
@@ -240,8 +274,9 @@ class FileTests(Case):
         names = [line.split(" = ")[0] for line in result.stdout.splitlines() if " = " in line]
         self.report(f"{len(names)} figures printed")
         for name in ("f_mhz", "swing_v", "vbias_v", "idd_ua", "switch_drop_v", "tail_vds_min_v",
-                     "tail_vdsat_v", "tail_headroom_v", "switch_share_pct", "disabled_ok", "t_start_us",
-                     "after_en_us", "d1_pre_v", "d4_pre_v", "t_start_s1_us", "t_start_s4_us"):
+                     "tail_vdsat_v", "tail_headroom_v", "switch_share_pct", "vbias_pre_v", "idd_pre_ua",
+                     "disabled_ok", "t_start_us", "after_en_us", "d1_pre_v", "d4_pre_v", "t_start_s1_us",
+                     "t_start_s4_us"):
             self.assertEqual(names.count(name), 1, name)
 
     def test_bad_files_fail(self):
@@ -293,8 +328,9 @@ class ExtractedRingTests(Case):
 
     @classmethod
     def setUpClass(cls):
-        print("ring bench: make all", flush=True)
-        build = subprocess.run(["make", "-s", "all"], cwd=ROOT, capture_output=True, text=True)
+        # Build only the views that the bench reads, not the other blocks
+        print(f"ring bench: make {' '.join(RING_VIEWS)}", flush=True)
+        build = subprocess.run(["make", "-s", *RING_VIEWS], cwd=ROOT, capture_output=True, text=True)
         if build.returncode != 0:
             raise AssertionError(f"make failed: {build.stdout[-1500:]} {build.stderr[-1500:]}")
 
@@ -311,7 +347,7 @@ class ExtractedRingTests(Case):
 
     def check_corner(self, corner):
         values = self.simulate(corner)
-        for name in ("f_mhz", "after_en_us", "t_start_us", "disabled_ok"):
+        for name in ("f_mhz", "after_en_us", "t_start_us", "disabled_ok", "vbias_pre_v"):
             self.assertIn(name, values)
         self.assertGreater(values["f_mhz"], 0, f"the ring does not oscillate at {corner}")
         self.assertGreaterEqual(values["after_en_us"], 4.0)

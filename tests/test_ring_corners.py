@@ -7,6 +7,7 @@ import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
+STAGE_VIEWS = ("build/mag/stage.mag", "build/netlist/stage.spice")
 
 
 def ring_figures(corner):
@@ -26,7 +27,9 @@ def ring_figures(corner):
 class ExtractedRingCornerTests(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        build = subprocess.run(["make", "-s", "all"], cwd=ROOT, capture_output=True, text=True)
+        # Build only the stage's views, which the four-stage ring bench reads
+        print(f"ring corners: make {' '.join(STAGE_VIEWS)}", flush=True)
+        build = subprocess.run(["make", "-s", *STAGE_VIEWS], cwd=ROOT, capture_output=True, text=True)
         if build.returncode != 0:
             raise AssertionError(f"make failed: {build.stdout[-1500:]} {build.stderr[-1500:]}")
 

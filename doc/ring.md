@@ -4,22 +4,27 @@ The ring cell `ring` is one of the channel's two ring oscillators. It contains f
 
 ## Circuit
 
-TAIL_GATE drives the tail device of every stage (two units of W = 2 um, L = 8 um) and the replica's mirror device MMR (one unit). When you drive TAIL_GATE from a diode-connected unit carrying ISS/2, each stage's tail carries ISS and the replica carries ISS/2. The replica MREP is a diode-connected PMOS of half the load's W/L, so at ISS/2 it has the load's current density and VBIAS follows the tail current.
+TAIL_GATE drives the tail device of every stage (two units of W = 2 um, L = 8 um) and the replica's mirror device MMR. When you drive TAIL_GATE from a diode-connected unit carrying ISS/2, each stage's tail carries ISS and MMR feeds the replica MREP. MREP is diode-connected and has half the load's W/L, so at ISS/2 it has the load's current density and VBIAS follows the tail current.
 
-Series NMOS switches connect each stage's tail source (T1 to T4) and the replica's mirror branch (RS) to VSS, and they close when EN is high. The inverter MINP and MINN makes ENB from EN. ENB drives a pull-down on the N output of every stage. A matching NMOS on every P output has its gate at VSS and never turns on, so both outputs of a stage carry the same junction and overlap capacitance.
+MREP and MMR are series-parallel arrays of unit devices. MREP is three levels of three pfet_w1_l16 units in parallel, so its W/L stays 1/16. MMR is four levels of four tail units (nfet_w2_l8) in parallel, so its W/L is that of one tail unit. The internal nets between the levels are Q1 and Q2 in MREP and R1 to R3 in MMR. Both devices set the replica feed, which moves the frequency more than any other current in the ring (Design review of the channel plan, finding DR-18), and their mismatch falls as their gate area grows. The arrays have 9 and 16 times the gate area of one unit.
+
+Note that the levels above the lowest do not act exactly like one device of the same W/L, because their sources sit above the bulk. A one-off operating-point run (a standalone deck with the kit's models, not kept) put the 4 x 4 MMR with its drain at 1.3 V under a gate fed 1 uA by one tail unit. It carried 0.864 uA at tt, 0.847 uA at ss_cold and 0.875 uA at ff_hot, against 1.00 uA for one unit. In the same run the 3 x 3 MREP needed a VBIAS 15 to 22 mV lower than one pfet_w1_l16 unit to carry 1 uA. The replica therefore carries less than ISS/2, which holds VBIAS higher and the swing larger than a single-unit replica would.
+
+Series NMOS switches connect each stage's tail source (T1 to T4) to VSS, and they close when EN is high. MMR has no switch, so the replica current flows whatever the level of EN. The inverter MINP and MINN makes ENB from EN. ENB drives a pull-down on the N output of every stage. A matching NMOS on every P output has its gate at VSS and never turns on, so both outputs of a stage carry the same junction and overlap capacitance.
 
 The subcircuit is
 
-    .subckt ring OUTP OUTN EN TAIL_GATE VBIAS VDD VSS
+    .subckt ring OUTP OUTN S1P S1N S2P S2N S3P S3N EN TAIL_GATE VBIAS VDD VSS
 
-The stage outputs inside the cell are S1P, S1N, S2P, S2N, S3P and S3N. Stage 4's outputs are the pins OUTP and OUTN. The layout labels them S4P and S4N as well, but the extracted netlist names those nets OUTP and OUTN, so a testbench probes stage 4 through the pins. A testbench probes the inner nets as v(xring.s1p), the tail sources as v(xring.t1) and a stage's common source as v(xring.x1.cs).
+S1P to S3N are the outputs of stages 1 to 3. They are ports so that the channel can probe them from its top cell. Stage 4's outputs are the pins OUTP and OUTN. The layout labels them S4P and S4N as well, but the extracted netlist names those nets OUTP and OUTN, so a testbench probes stage 4 through the pins. A testbench probes the tail sources as v(xring.t1) and a stage's common source as v(xring.x1.cs).
 
 ## Pins
 
 | pin | direction | use |
 |---|---|---|
 | OUTP, OUTN | output | stage 4's outputs, which drive the counter's input (10 fF each in the testbench) |
-| EN | input | high runs the ring. Low opens the tail and replica switches and pulls every stage's N output low |
+| S1P, S1N, S2P, S2N, S3P, S3N | output | outputs of stages 1 to 3, for probing. Leave them unloaded in normal use |
+| EN | input | high runs the ring. Low opens the tail switches and pulls every stage's N output low |
 | TAIL_GATE | input | gate of the four tail devices and of the replica's mirror device, driven from a diode-connected tail unit carrying ISS/2 |
 | VBIAS | output | gate and drain of the replica, which bias the loads of every stage. It is brought out for probing |
 | VDD | supply | 3.3 V (3.0 V at ss_cold, 3.6 V at ff_hot) |
@@ -29,13 +34,16 @@ The stage outputs inside the cell are S1P, S1N, S2P, S2N, S3P and S3N. Stage 4's
 
 Every transistor is a 5 V device. The sizes come from the ring's schematic.
 
-| device | type | W/L (um) | fingers | nets (d g s b) | use |
+| device | type | W/L (um) | units in parallel | nets (d g s b) | use |
 |---|---|---|---|---|---|
 | x1 to x4 | stage | | | see the delay stage notes | delay stages 1 to 4 |
 | MS1 to MS4 | nfet_g5v0d10v5 | 2/0.5 | 1 | Tk EN VSS VSS | enable switch in stage k's tail source |
-| MSR | nfet_g5v0d10v5 | 2/0.5 | 1 | RS EN VSS VSS | enable switch in the replica's mirror branch |
-| MMR | nfet_g5v0d10v5 | 2/8 | 1 | VBIAS TAIL_GATE RS VSS | replica's mirror device, one tail unit |
-| MREP | pfet_g5v0d10v5 | 1/16 | 1 | VBIAS VBIAS VDD VDD | replica load |
+| MMR1 | nfet_g5v0d10v5 | 2/8 | 4 | VBIAS TAIL_GATE R1 VSS | replica's mirror device, top level |
+| MMR2, MMR3 | nfet_g5v0d10v5 | 2/8 | 4 each | R1 TAIL_GATE R2 VSS, R2 TAIL_GATE R3 VSS | replica's mirror device, middle levels |
+| MMR4 | nfet_g5v0d10v5 | 2/8 | 4 | R3 TAIL_GATE VSS VSS | replica's mirror device, bottom level |
+| MREP1 | pfet_g5v0d10v5 | 1/16 | 3 | VBIAS VBIAS Q1 VDD | replica, level at VBIAS |
+| MREP2 | pfet_g5v0d10v5 | 1/16 | 3 | Q1 VBIAS Q2 VDD | replica, middle level |
+| MREP3 | pfet_g5v0d10v5 | 1/16 | 3 | Q2 VBIAS VDD VDD | replica, level at VDD |
 | MPD1 to MPD4 | nfet_g5v0d10v5 | 1/0.5 | 1 | SkN ENB VSS VSS | pull-down on stage k's N output (OUTN for stage 4) |
 | MBL1 to MBL4 | nfet_g5v0d10v5 | 1/0.5 | 1 | SkP VSS VSS VSS | balance device on stage k's P output (OUTP for stage 4), always off |
 | MINP | pfet_g5v0d10v5 | 1/0.5 | 1 | ENB EN VDD VDD | enable inverter |
@@ -43,11 +51,15 @@ Every transistor is a 5 V device. The sizes come from the ring's schematic.
 
 ## Enable
 
-While EN is low, no tail or replica current flows. The loads pull every P output high and the pull-downs hold every N output at VSS, so stages 2 to 4 sit in the state that their inputs ask for. Stage 1 receives the crossed feedback, so its P-side pair device is on and drags S1P towards the stage's floating common source. S1P therefore rests between about 1.3 and 2.7 V (see the results below), still well above S1N. When EN rises, stage 1 is the one stage whose inputs disagree with its outputs, so it flips first and the transition travels around the ring. The start does not wait for noise or for a numerical imbalance, because no stage sits at its balanced point.
+While EN is low, no tail current flows, but the replica keeps its current and VBIAS stays at its operating point. The loads therefore hold every P output at VDD, and the pull-downs hold every N output at VSS, so each stage holds the whole supply as its differential voltage. Stages 2 to 4 sit in the state that their inputs ask for. Stage 1 receives the crossed feedback, so when EN rises it is the one stage whose inputs disagree with its outputs. It flips first and the transition travels around the ring. The start does not wait for noise or for a numerical imbalance, because no stage sits at its balanced point.
 
-Every stage is pulled low, not only stage 1, because of the second-review study of the disabled state (Review cases from the second reading of the plan, Case 2). With only stage 1's N output pulled low, stage 1 held only 0.2 to 3 uV of differential voltage while EN was low. Pulling the N output of every stage low gave a start within 0.65 us at every corner.
+Every stage is pulled low, not only stage 1, because of the second-review study of the disabled state (Review cases from the second reading of the plan, Case 2). With only stage 1's N output pulled low, stage 1 held only 0.2 to 3 uV of differential voltage while EN was low. The replica stays on because the same study found that VBIAS otherwise rises towards VDD while EN is low, and that its fall after EN took most of the start time. Keeping the replica on brought the study's start from 0.59 to 0.65 us down to 0.39 to 0.42 us. The extracted ring starts 0.37 us after EN at every corner (see the results below).
 
-In the channel, the bias chain that drives TAIL_GATE keeps running while EN is low, so TAIL_GATE does not have to recharge when the ring starts. The testbench's reference keeps running in the same way. VBIAS does move: the replica carries no current while EN is low, so VBIAS rises towards VDD and falls back after EN rises.
+Keeping VBIAS at its operating point also keeps every N-side load on, and each one carries its load current into its pull-down. The disabled ring therefore draws 7.9 to 8.2 uA, nearly the 8.6 to 8.8 uA that it draws while running (idd_pre_ua and idd_ua in the results below).
+
+When EN rises, VBIAS dips by 24 to 26 mV, lowest 0.2 to 0.3 us after EN, and it is back within 1 mV of its final value 1.1 to 1.5 us after EN. The frequency follows it, so a count that starts soon after EN reads slightly high (see the testbench section).
+
+In the channel, the bias chain that drives TAIL_GATE keeps running while EN is low, so TAIL_GATE does not have to recharge when the ring starts. The testbench's reference keeps running in the same way.
 
 ## Switch sizing
 
@@ -55,42 +67,59 @@ Each switch is in series with a tail device and takes part of its drain-source v
 
 | figure | value |
 |---|---|
-| switch drop, mean of v(T1) | 2.27 mV |
-| least tail V_DS, v(x1.cs) - v(T1) | 1.296 V |
+| switch drop, mean of v(T1) | 2.20 mV |
+| least tail V_DS, v(x1.cs) - v(T1) | 1.262 V |
 | tail saturation voltage | 0.194 V |
-| tail headroom | 1.102 V |
+| tail headroom | 1.067 V |
 | drop as a share of the headroom | 0.21% |
 
-These figures come from `signoff sim signoff/channel.toml ring --corner ss_cold` (figures switch_drop_v, tail_vds_min_v, tail_vdsat_v, tail_headroom_v and switch_share_pct). The saturation voltage is the model's vdsat of a copy of the tail device inside the testbench (two fingers of W = 2 um, L = 8 um). The copy's gate is fed 1 uA by its own diode-connected unit, its source is at VSS and its drain at 1.2 V. Its V_GS is therefore higher than the real tail's by the switch drop, which makes its vdsat read slightly high and the headroom slightly low. A one-off schematic run at ss_cold, from an edited deck that is not kept, also saved stage 1's own tail device. It read 0.1923 V, against 0.1942 V for the copy at the same gate voltage.
+These figures come from `signoff sim signoff/channel.toml ring --corner ss_cold` (figures switch_drop_v, tail_vds_min_v, tail_vdsat_v, tail_headroom_v and switch_share_pct). The saturation voltage is the model's vdsat of a copy of the tail device inside the testbench (two fingers of W = 2 um, L = 8 um). The copy's gate is fed 1 uA by its own diode-connected unit, its source is at VSS and its drain at 1.2 V. Its V_GS is therefore higher than the real tail's by the switch drop, which makes its vdsat read slightly high and the headroom slightly low. A one-off schematic run at ss_cold on the ring before its replica became an array, from an edited deck that is not kept, also saved stage 1's own tail device. It read 0.1923 V, against 0.1942 V for the copy at the same gate voltage. The tail devices and their gate drive are the same in this ring.
 
 ## Layout
 
-The ring is built by `blocks/ring.tcl` from the signed-off stage and the leaf cells, with the `strand_tile` package. `make layouts` writes `build/mag/ring.mag` and `build/gds/ring.gds`. The cell is 212.2 um wide and 40.1 um tall, and the sign-off run gives its area as 8564 um2.
+The ring is built by `blocks/ring.tcl` from the signed-off stage and the leaf cells, with the `strand_tile` package. `make layouts` writes `build/mag/ring.mag` and `build/gds/ring.gds`. The cell is 267.0 um wide and 38.5 um tall, and the sign-off run gives its area as 10355 um2.
 
 | region | contents |
 |---|---|
 | stage row | stages 1 to 4 from left to right, their bounding boxes abutting, so the n-wells of the loads merge |
-| side column, left of stage 1 | an n+ ring with the replica MREP between two load dummies and the inverter's MINP, and below it a p+ ring with MMR between two tail dummies, MSR and MINN |
+| side column, left of stage 1 | an n+ ring with MREP's three rows and MINP, and below it a p+ ring with MMR's two rows and MINN |
+| lane between the side column and stage 1 | the EN and ENB risers, 2 um wide |
 | strip below the stages | one p+ ring with MSk, MBLk and MPDk placed under stage k |
 
-The side column's rows sit at the heights of the stages' rows. Its PMOS row has the bias channel at the height of the stages' VBIAS track, and its NMOS row has its gate channel at the height of the stages' TAIL_GATE track. VBIAS and TAIL_GATE are therefore straight metal2 lines from the replica and MMR through all four stages. MMR is the same leaf cell as a tail unit and sits in the same row height as the tails of stage 1. Three metal3 risers on the right of the side column carry VBIAS, EN and ENB between its two rings and down to the strip.
+The rows of the side column are the following, from the top. Each row has a dummy of its unit at each end, and the units of one level sit side by side.
 
-Each device in the strip has its drain 1 um left of a metal3 drop from its stage: the tail source (from the TAIL_SOURCE track), the P output and the N output (continuing the stage's output risers downwards). MBLk and MPDk have the same size and the same drop length, so both outputs of a stage see the same added capacitance.
+| row | units | channel that its gates face | channel that its sources and drains face |
+|---|---|---|---|
+| replica, upper | D, 3 x MREP1, D | VBIAS, at the height of the stages' VBIAS track | Q2, Q1, VBIAS, shared with the middle row |
+| replica, middle (flipped) | D, 3 x MREP2, D | EN and VBIAS, shared with the lower row | the shared channel above |
+| replica, lower | D, 3 x MREP3, D, MINP | the shared channel above | VDD, Q2, ENB |
+| mirror, upper (flipped) | D, 4 x MMR2, 4 x MMR1, D | EN and TAIL_GATE, at the height of the stages' TAIL_GATE track, shared with the lower row | R2, R1, VBIAS |
+| mirror, lower | D, 4 x MMR3, 4 x MMR4, D, MINN | the shared channel above | VSS, R3, R2, ENB |
 
-The links between neighbouring stages are metal4 wires in the 2 um gap between each stage's p+ and n+ rings. The N and P wires of one link lie side by side. The crossed feedback from stage 4 to stage 1 runs 130 to 140 um on metal4 above the load rows, away from the links, and stage 4's risers are extended up to it. Metal1 bridges join neighbouring guard rings. Between neighbouring p+ rings the gap is also filled with p+ diffusion, because Magic grows the thick-oxide marker (HVI) 0.185 um from each cell's diffusion and the two markers would otherwise leave a gap under the 0.7 um that rule hvi.2a allows.
+VBIAS and TAIL_GATE are therefore straight metal2 lines from the side column through all four stages. A net that appears in two channels is joined on metal3. Q2 and VBIAS run on risers right of the replica's rows, and VBIAS continues down to MMR1's drain track. R2 runs on a riser over the left dummies of the mirror's rows. The EN and ENB risers in the lane join the side column's tracks to the strip's gate tracks. The dummies of the two upper replica rows and of the upper mirror row face channels without a supply track. Each is tied to its guard ring by a metal1 strap at the row end, which saves a track in those channels and lets the side column fit within the height of the stages and the strip.
 
-The wiring capacitance of each stage output, summed from the extracted netlist (`signoff extract signoff/channel.toml ring`, which writes `build/extracted/ring.spice`), is given below against the stage alone, where an output and the next stage's input carry 9.8 fF (P side) and 11.8 fF (N side).
+The lane is as wide as the gap between the p+ ring and the n+ ring inside the stage, because the side column's n-well faces stage 1's p+ ring across it. Two HV n-wells must be 2 um apart unless they merge (nwell.8), so the lane is filled with n-well beside the stages' n-well. Metal1 bridges across the lane join the side column's rings to the stages' rings.
+
+Each device in the strip has its drain 1 um left of a metal3 drop from its stage: the tail source (from the TAIL_SOURCE track), the P output and the N output (continuing the stage's output risers downwards). MBLk and MPDk have the same size and the same drop length, so both outputs of a stage see the same added capacitance. The ports S1P to S3N lie on the P and N drops of stages 1 to 3.
+
+The links between neighbouring stages are metal4 wires in the 2 um gap between each stage's p+ and n+ rings. The N and P wires of one link lie side by side. The crossed feedback from stage 4 to stage 1 runs 130 to 140 um on metal4 above the load rows, away from the links, and stage 4's risers are extended up to it. Metal1 bridges join neighbouring guard rings. Between neighbouring p+ rings, and between the strip and the stages, the gap is also filled with p+ diffusion, because Magic grows the thick-oxide marker (HVI) 0.185 um from each cell's diffusion and the two markers would otherwise leave a gap under the 0.7 um that rule hvi.2a allows.
+
+The wiring capacitance of each stage output, summed over every piece of each node in the extracted netlist (`signoff extract signoff/channel.toml ring`, which writes `build/extracted/ring.spice`), is given below against the stage alone, where an output and the next stage's input carry 9.8 fF (P side) and 11.8 fF (N side).
 
 | node | capacitance (fF) | largest parts |
 |---|---|---|
-| S1P to S3P | 16.4 to 16.5 | 8.2 to VSS, 2.4 to the same stage's N output |
-| S1N to S3N | 17.6 | 9.9 to VSS, 2.4 to the P output, 1.9 to the stage's common source |
-| OUTP | 25.6 | 10.0 to VSS, 6.2 to OUTN, 3.9 to VDD |
-| OUTN | 29.9 | 10.9 to VSS, 6.2 to OUTP, 5.2 to VDD |
+| S1P to S3P | 16.3 | 8.0 to 8.1 to VSS, 2.4 to the same stage's N output |
+| S1N to S3N | 17.5 | 9.8 to VSS, 2.4 to the P output, 1.9 to the stage's common source |
+| OUTP | 25.4 | 9.9 to VSS, 6.2 to OUTN, 3.8 to VDD |
+| OUTN | 29.7 | 10.8 to VSS, 6.2 to OUTP, 5.2 to VDD |
 
-No node couples more than 1.4 fF to an output of another stage. The added wiring is why the extracted ring runs at 6.0 MHz at tt, against 7.05 MHz for four extracted stages with ideal tails in the four-stage ring bench (Delay stage, section Results).
+No node couples more than 1.4 fF to an output of another stage. The added wiring is why the extracted ring runs 20% slower than its schematic.
 
-The extraction splits the ring's VSS net into about 7800 resistors, mostly along the guard rings, which carry a contact every 1 um. With the KLU solver, which the configuration sets in [spice], one corner of the ring bench takes about 35 s. One-off timing runs of a 2 us transient of the extracted ring at tt (decks not kept) spent 3.9 times as long in analysis with ngspice's default solver, and 5.3 times less with every VSS piece merged into one node. The channel will hold two rings, so its benches will need this in their budget.
+The extraction holds 3707 resistors of wiring, mostly along the guard rings, whose pieces carry contacts on every fourth piece. With the KLU solver, which the configuration sets in [spice], one corner of the extracted ring bench took 22 to 24 s of one core here.
+
+## Sign-off
+
+The ring was taken through sign-off alone, with a configuration that includes the specification and lists only the stage and the ring with the project's [library] and [spice] settings. `signoff run` on it with `--only drc,lvs,pex` passes DRC (the kit's KLayout deck and Magic's full rules), LVS (41 devices and 13 ports) and RC extraction for both cells, and gives the ring's area as 10355 um2.
 
 ## Testbench
 
@@ -100,7 +129,7 @@ The testbench `benches/ring.sp` runs the cell as the channel will. Its figures a
 
 which simulates the extracted ring, or with `--schematic` added for the schematic.
 
-An ideal 1 uA source feeds a diode-connected tail unit (W = 2 um, L = 8 um, one finger) that drives TAIL_GATE, so each stage's tail carries about 2 uA and the replica about 1 uA. The ring has its own supply source, and the reference current and the saturation copy have another. The figure idd_ua is therefore the ring's current alone and leaves out the bias reference. This differs from the specification's supply row, which includes it. OUTP and OUTN are loaded with 10 fF each. The transient starts from the operating point with EN low. EN rises at 0.5 us with a 1 ns edge, and the run continues for 4.5 us after that. The step is capped at 0.5 ns.
+An ideal 1 uA source feeds a diode-connected tail unit (W = 2 um, L = 8 um, one finger) that drives TAIL_GATE, so each stage's tail carries about 2 uA. The ring has its own supply source, and the reference current and the saturation copy have another. The figure idd_ua is therefore the ring's current alone and leaves out the bias reference. This differs from the specification's supply row, which includes it. OUTP and OUTN are loaded with 10 fF each, and S1P to S3N connect to the testbench's nets s1p to s3n without a load. The transient starts from the operating point with EN low. EN rises at 0.5 us with a 1 ns edge, and the run continues for 4.5 us after that. The step is capped at 0.5 ns.
 
 The post script reads one wrdata file, `ring.txt`, and prints these figures.
 
@@ -109,41 +138,48 @@ The post script reads one wrdata file, `ring.txt`, and prints these figures.
 | f_mhz, swing_v | frequency and mean differential peak-to-peak swing of OUTP - OUTN, from the shared detector with a floor of 0.5 V (half the designed 1 V), over 7 measured periods after 3 settling periods |
 | vbias_v | mean of VBIAS over the 7 measured periods |
 | idd_ua | mean current of the ring's supply over the 7 measured periods |
-| iss_ua | idd_ua divided by 4.5, the tail current of one stage when each tail carries ISS and the replica ISS/2 |
+| iss_ua | idd_ua divided by 4.5, the tail current of one stage if each tail carried ISS and the replica ISS/2 |
 | vsw_v | mean single-ended peak-to-peak swing of S1P to S3N over the 7 measured periods, for the sizing script (Ring sizing and the frequency equations, section The ring bench) |
 | switch_drop_v, tail_vds_min_v, tail_vdsat_v, tail_headroom_v, switch_share_pct | stage 1's switch drop and tail headroom over the 7 measured periods, as in the switch sizing above. The share reads at most 100%, which is also what a tail without headroom reads |
-| d1_pre_v to d4_pre_v | v(SkP) - v(SkN) of each stage at the last sample before EN leaves its low level |
+| vbias_pre_v, idd_pre_ua | VBIAS and the ring's supply current at the last sample before EN leaves its low level |
+| d1_pre_v to d4_pre_v | v(SkP) - v(SkN) of each stage at the same sample |
 | disabled_ok | 1 when every d_pre is at least the 0.5 V floor, otherwise 0 |
 | t_start_s1_us to t_start_s4_us | time from EN crossing half its step to the stage's first qualified crossing |
 | t_start_us | the largest of the four start times |
 | after_en_us | simulated time after EN |
 
+Because the replica carries less than ISS/2 (see the circuit section), iss_ua reads slightly below the tail current.
+
 A qualified crossing is a rise of the stage's differential voltage above +0.25 V after it has been below -0.25 V, timed at the zero crossing just before the rise. It comes from the shared detector's qualified_crossings. A stage that never crosses reads the simulated time after EN, and never less than 4 us. A ring without enough qualified crossings reads f_mhz = 0 and swing_v = 0, and its means are then taken over the last 1 us of the run. A missing or garbled `ring.txt`, or one in which EN never rises, stops the script with an error and a non-zero exit.
 
-The counts of 3 settling and 7 measured periods are those that the plan gives the centre and tuning benches (Design review of the channel plan, finding DR-16). The slowest corner is ff_hot, where the extracted ring makes 22 qualified crossings on OUTP - OUTN in the run and the count needs 11, which end 2.5 us after EN. A ring at 4 MHz, the bottom of the centre-frequency row, would end its count about 3.1 us after EN and would still fit. On the same ff_hot run, 3 and 7 periods read 5.49133 MHz and 5 and 10 periods read 5.49107 MHz, 0.005% apart. These come from `python3 benches/frequency.py build/signoff/channel.sim.ring/spec/ring/ff_hot/ring.txt --floor 0.5 --pcol 7 --ncol 8` with `--settle 3 --periods 7`, `--settle 5 --periods 10` and `--settle 3 --periods 30` (which reports the 22 crossings found), after the extracted run at ff_hot.
+The counts of 3 settling and 7 measured periods are those that the plan gives the centre and tuning benches (Design review of the channel plan, finding DR-16). The slowest corner is ff_hot, where the extracted ring makes 22 qualified crossings on OUTP - OUTN in the run and the count needs 11, which end 2.3 us after EN. A ring at 4 MHz, the bottom of the centre-frequency row, would end its count about 2.9 us after EN and would still fit. On the same ff_hot run, 3 and 7 periods read 5.17997 MHz, 5 and 10 periods 5.17081 MHz and 10 and 10 periods 5.16802 MHz. The short count reads 0.23% above the late one, because the frequency is still following VBIAS back after its dip at EN (see the enable section). These come from `python3 benches/frequency.py build/signoff/channel.sim.ring/spec/ring/ff_hot/ring.txt --floor 0.5 --pcol 7 --ncol 8` with `--settle 3 --periods 7`, `--settle 5 --periods 10`, `--settle 10 --periods 10` and `--settle 3 --periods 30` (which reports the 22 crossings found), after `signoff sim signoff/channel.toml ring --corner ff_hot`.
 
 `tests/test_ring_bench.py` runs the post script on waveforms that the test makes itself, and then runs the extracted ring at the three corners. It requires that the ring oscillates, that every d_pre is at least 0.5 V, that t_start_us is at most 2 us (the specification's startup row) and that at least 4 us are simulated after EN.
 
 ## Results
 
-The extracted columns come from `signoff sim signoff/channel.toml ring --corner CORNER`, run by `tests/test_ring_bench.py`. The schematic columns come from the same command with `--schematic`, run before the bench printed iss_ua and vsw_v, so those two rows have no schematic figures. All six runs use the project's [spice] options (reltol = 1e-4, rshunt = 1e12, the KLU solver).
+The extracted columns come from `signoff sim signoff/channel.toml ring --corner CORNER`, run by `tests/test_ring_bench.py`. The schematic columns come from the same command with `--schematic`. All six runs use the project's [spice] options (reltol = 1e-4, rshunt = 1e12, the KLU solver).
 
 | figure | tt, extracted | ss_cold, extracted | ff_hot, extracted | tt, schematic | ss_cold, schematic | ff_hot, schematic |
 |---|---|---|---|---|---|---|
-| f_mhz | 6.015 | 6.937 | 5.491 | 7.551 | 8.654 | 6.924 |
-| swing_v | 0.933 | 0.796 | 1.035 | 1.018 | 0.863 | 1.132 |
-| vbias_v | 1.296 | 0.985 | 1.634 | 1.294 | 0.983 | 1.632 |
-| idd_ua | 8.83 | 8.78 | 8.87 | 8.89 | 8.85 | 8.92 |
-| iss_ua | 1.962 | 1.950 | 1.972 | not run | not run | not run |
-| vsw_v | 0.586 | 0.507 | 0.642 | not run | not run | not run |
-| d1_pre_v | 2.74 | 2.23 | 1.85 | 1.54 | 1.26 | 1.26 |
-| d2_pre_v | 3.28 | 2.98 | 2.94 | 3.12 | 2.66 | 2.25 |
-| d3_pre_v | 3.28 | 2.98 | 2.94 | 3.12 | 2.66 | 2.25 |
-| d4_pre_v | 3.28 | 2.98 | 2.94 | 3.12 | 2.66 | 2.25 |
-| t_start_s1_us | 0.532 | 0.499 | 0.506 | 0.385 | 0.365 | 0.379 |
-| t_start_s2_us | 0.551 | 0.517 | 0.530 | 0.405 | 0.383 | 0.403 |
-| t_start_s3_us | 0.573 | 0.549 | 0.576 | 0.439 | 0.416 | 0.442 |
-| t_start_s4_us | 0.607 | 0.569 | 0.614 | 0.460 | 0.433 | 0.488 |
-| t_start_us | 0.607 | 0.569 | 0.614 | 0.460 | 0.433 | 0.488 |
+| f_mhz | 5.627 | 6.392 | 5.180 | 7.073 | 7.967 | 6.545 |
+| swing_v | 1.035 | 0.898 | 1.136 | 1.142 | 0.985 | 1.257 |
+| vbias_v | 1.351 | 1.039 | 1.689 | 1.350 | 1.038 | 1.688 |
+| idd_ua | 8.71 | 8.64 | 8.76 | 8.76 | 8.71 | 8.81 |
+| iss_ua | 1.935 | 1.920 | 1.946 | 1.947 | 1.935 | 1.957 |
+| vsw_v | 0.663 | 0.583 | 0.719 | 0.689 | 0.612 | 0.748 |
+| switch_drop_v | 0.00244 | 0.00220 | 0.00261 | 0.00214 | 0.00191 | 0.00231 |
+| tail_vds_min_v | 1.543 | 1.262 | 1.830 | 1.498 | 1.216 | 1.786 |
+| tail_vdsat_v | 0.237 | 0.194 | 0.271 | 0.237 | 0.194 | 0.271 |
+| tail_headroom_v | 1.306 | 1.067 | 1.559 | 1.261 | 1.022 | 1.515 |
+| switch_share_pct | 0.19 | 0.21 | 0.17 | 0.17 | 0.19 | 0.15 |
+| vbias_pre_v | 1.352 | 1.040 | 1.691 | 1.352 | 1.040 | 1.690 |
+| idd_pre_ua | 8.10 | 7.91 | 8.23 | 8.11 | 7.93 | 8.24 |
+| d1_pre_v to d4_pre_v | 3.295 | 2.996 | 3.595 | 3.296 | 2.997 | 3.596 |
+| t_start_s1_us | 0.268 | 0.269 | 0.269 | 0.201 | 0.203 | 0.201 |
+| t_start_s2_us | 0.294 | 0.296 | 0.295 | 0.222 | 0.226 | 0.221 |
+| t_start_s3_us | 0.313 | 0.312 | 0.316 | 0.238 | 0.240 | 0.240 |
+| t_start_s4_us | 0.367 | 0.367 | 0.370 | 0.278 | 0.280 | 0.279 |
+| t_start_us | 0.367 | 0.367 | 0.370 | 0.278 | 0.280 | 0.279 |
 
-Every corner starts within 0.62 us of EN, against the 2 us startup row, and every stage holds at least 1.2 V before EN rises. The extracted ring runs 20% slower than its schematic at tt (see the layout section for the wiring), and the lowest frequency, 5.5 MHz at ff_hot, is inside the 4 to 16 MHz centre-frequency row. The smallest swing, 0.80 V at ss_cold, is 1.59 times the floor. The ring draws about 8.8 uA, which is four tails of about 2 uA and the replica's 1 uA.
+Every corner starts within 0.37 us of EN, against the 2 us startup row, and every stage holds the whole supply before EN rises. VBIAS before EN lies within 2 mV of its running mean. The extracted ring runs 20% slower than its schematic at tt (see the layout section for the wiring), and the lowest frequency, 5.18 MHz at ff_hot, is inside the 4 to 16 MHz centre-frequency row. The smallest swing, 0.90 V at ss_cold, is 1.8 times the floor. The ring draws about 8.7 uA while it runs and about 8.1 uA while it is disabled.
