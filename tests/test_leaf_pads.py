@@ -30,7 +30,7 @@ class LeafPadTests(unittest.TestCase):
         lines, failures = run_pads(os.path.join(ROOT, "leaf"))
         print("\n".join(lines), flush=True)
         self.assertEqual(failures, 0)
-        self.assertEqual(sum(1 for line in lines if line.endswith(" OK")), 45)
+        self.assertEqual(sum(1 for line in lines if line.endswith(" OK")), 69)
 
     def test_a_cell_without_its_drain_pad_fails(self):
         print("leaf pads: probing a copy with one drain pad removed", flush=True)
@@ -54,7 +54,7 @@ class LeafPadTests(unittest.TestCase):
         print("leaf pads: probing an empty leaf folder", flush=True)
         with tempfile.TemporaryDirectory() as leaves:
             lines, failures = run_pads(leaves)
-        self.assertEqual(failures, 15)
+        self.assertEqual(failures, 23)
 
 
 if __name__ == "__main__":

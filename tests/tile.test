@@ -176,5 +176,44 @@ test ring-piece-6 {a side of zero pieces fails} -body {
     strand_tile::ring_piece p h 0 0
 } -returnCodes error -result {piece count is zero units}
 
+# Centroids of a matched pair
+set pair_sides {{MA1 MA2} {MB1 MB2}}
+test matched-1 {a common-centroid array passes and gives its centroid} {
+    strand_tile::matched_centroids {{MA1 0 0} {MB1 1 0} {MB2 2 0} {MA2 3 0} {MB1 0 5} {MA1 1 5} {MA2 2 5} {MB2 3 5}} $pair_sides
+} {1.5 2.5}
+test matched-2 {centroids one database unit apart pass} {
+    strand_tile::matched_centroids {{MA1 0 0} {MA2 3 0} {MB1 1 0} {MB2 2.01 0}} $pair_sides
+} {1.5 0.0}
+test matched-3 {B just past one database unit right of A fails} -body {
+    strand_tile::matched_centroids {{MA1 0 0} {MA2 3 0} {MB1 1 0} {MB2 2.012 0}} $pair_sides
+} -returnCodes error -result {centroids differ by 0.0060 um in x: 1.5000 for MA1, MA2, 1.5060 for MB1, MB2}
+test matched-4 {A just past one database unit right of B fails} -body {
+    strand_tile::matched_centroids {{MA1 0 0} {MA2 3.012 0} {MB1 1 0} {MB2 2 0}} $pair_sides
+} -returnCodes error -result {centroids differ by 0.0060 um in x: 1.5060 for MA1, MA2, 1.5000 for MB1, MB2}
+test matched-5 {A above B fails} -body {
+    strand_tile::matched_centroids {{MA1 0 0.012} {MA2 3 0} {MB1 1 0} {MB2 2 0}} $pair_sides
+} -returnCodes error -result {centroids differ by 0.0060 um in y: 0.0060 for MA1, MA2, 0.0000 for MB1, MB2}
+test matched-6 {B above A fails} -body {
+    strand_tile::matched_centroids {{MA1 0 0} {MA2 3 0} {MB1 1 0.012} {MB2 2 0}} $pair_sides
+} -returnCodes error -result {centroids differ by 0.0060 um in y: 0.0000 for MA1, MA2, 0.0060 for MB1, MB2}
+test matched-7 {units of other devices are left out} {
+    strand_tile::matched_centroids {{MA1 0 0} {MB1 1 0} {MB2 2 0} {MA2 3 0} {MC1 40 40}} $pair_sides
+} {1.5 0.0}
+test matched-8 {a side without units fails} -body {
+    strand_tile::matched_centroids {{MA1 0 0} {MA2 3 0}} $pair_sides
+} -returnCodes error -result {no unit of MB1, MB2 is placed}
+test matched-9 {a garbled position fails} -body {
+    strand_tile::matched_centroids {{MA1 0 0} {MA2 3 0} {MB1 1,5 0} {MB2 2 0}} $pair_sides
+} -returnCodes error -result {unit MB1 has position '1,5', which is not a number}
+test matched-10 {a unit without a position fails} -body {
+    strand_tile::matched_centroids {{MA1 0 0} {MA2 3} {MB1 1 0}} $pair_sides
+} -returnCodes error -result {unit 'MA2 3' is not {device x y}}
+test matched-11 {a device on both sides fails} -body {
+    strand_tile::matched_centroids {{MA1 0 0} {MB1 1 0}} {{MA1 MB1} {MB1}}
+} -returnCodes error -result {device MB1 is on both sides}
+test matched-12 {a pair must have two sides} -body {
+    strand_tile::matched_centroids {{MA1 0 0}} {{MA1}}
+} -returnCodes error -result {a matched pair has 1 sides, not 2}
+
 cleanupTests
 exit [expr {$tcltest::numTests(Failed) > 0}]

@@ -37,6 +37,14 @@ namespace eval strand_tile {
         pfet_w4_l4_dummy {kind p w 4 l 4 dummy 1}
         pfet_w4_l8       {kind p w 4 l 8 dummy 0}
         pfet_w4_l8_dummy {kind p w 4 l 8 dummy 1}
+        nfet_w8_l8       {kind n w 8 l 8 dummy 0}
+        nfet_w8_l8_dummy {kind n w 8 l 8 dummy 1}
+        pfet_w4_l16      {kind p w 4 l 16 dummy 0}
+        pfet_w4_l16_dummy {kind p w 4 l 16 dummy 1}
+        pfet_w16_l8      {kind p w 16 l 8 dummy 0}
+        pfet_w16_l8_dummy {kind p w 16 l 8 dummy 1}
+        pfet_w16_l4      {kind p w 16 l 4 dummy 0}
+        pfet_w16_l4_dummy {kind p w 16 l 4 dummy 1}
         nfet_w2_l0p5     {kind n w 2 l 0.5 dummy 0}
         nfet_w1_l0p5     {kind n w 1 l 0.5 dummy 0}
         pfet_w1_l0p5     {kind p w 1 l 0.5 dummy 0}
@@ -469,4 +477,59 @@ proc strand_tile::guard_ring {kind llx lly urx ury} {
         outer [list [expr {$llx - $w}] [expr {$lly - $w}] [expr {$urx + $w}] [expr {$ury + $w}]] \
         left [expr {$llx - $half}] right [expr {$urx + $half}] \
         bottom [expr {$lly - $half}] top [expr {$ury + $half}]]
+}
+
+# Return the shared centroid of a matched pair of devices
+#
+# units is a list of {device x y}, sides a list of the two sides' device
+# names. Fails when a side has no unit, a position is not a number, or
+# the two centroids differ by more than one database unit in x or y.
+proc strand_tile::matched_centroids {units sides} {
+    variable grid
+    if {[llength $sides] != 2} {
+        error "a matched pair has [llength $sides] sides, not 2"
+    }
+    foreach device [lindex $sides 0] {
+        if {$device in [lindex $sides 1]} {
+            error "device $device is on both sides"
+        }
+    }
+    set names {}
+    set xs {}
+    set ys {}
+    foreach unit $units {
+        if {[llength $unit] != 3} {
+            error "unit '$unit' is not {device x y}"
+        }
+        lassign $unit device x y
+        foreach value [list $x $y] {
+            if {![string is double -strict $value]} {
+                error "unit $device has position '$value', which is not a number"
+            }
+        }
+        if {$device in [lindex $sides 0]} {
+            lappend names A
+        } elseif {$device in [lindex $sides 1]} {
+            lappend names B
+        } else {
+            continue
+        }
+        lappend xs $x
+        lappend ys $y
+    }
+    set by_x [centroids $names $xs]
+    set by_y [centroids $names $ys]
+    foreach side {A B} devices $sides {
+        if {![dict exists $by_x $side]} {
+            error "no unit of [join $devices {, }] is placed"
+        }
+    }
+    foreach axis {x y} centres [list $by_x $by_y] {
+        set apart [expr {abs([dict get $centres A] - [dict get $centres B])}]
+        if {$apart > $grid + 1e-9} {
+            error [format "centroids differ by %.4f um in %s: %.4f for %s, %.4f for %s" $apart $axis \
+                [dict get $centres A] [join [lindex $sides 0] {, }] [dict get $centres B] [join [lindex $sides 1] {, }]]
+        }
+    }
+    return [list [dict get $by_x A] [dict get $by_y A]]
 }
