@@ -159,13 +159,13 @@ test ring-piece-1 {the first piece of a side carries contacts} {
 test ring-piece-2 {pieces between contact pieces are bare} {
     list [strand_tile::ring_piece n v 1 10] [strand_tile::ring_piece n v 3 10]
 } {ring_n_v_bare ring_n_v_bare}
-test ring-piece-3 {every fourth piece and the last carry contacts} {
+test ring-piece-3 {every sixteenth piece and the last carry contacts} {
     set pieces {}
-    for {set index 0} {$index < 10} {incr index} {
-        lappend pieces [string match *_bare [strand_tile::ring_piece p v $index 10]]
+    for {set index 0} {$index < 34} {incr index} {
+        lappend pieces [string match *_bare [strand_tile::ring_piece p v $index 34]]
     }
-    set pieces
-} {0 1 1 1 0 1 1 1 0 0}
+    list [lsearch -all $pieces 0]
+} {{0 16 32 33}}
 test ring-piece-4 {a side of one piece has contacts} {
     strand_tile::ring_piece n h 0 1
 } ring_n_h

@@ -21,7 +21,7 @@ namespace eval strand_tile {
     variable m3_width 0.34
     variable m4_width 0.4
     variable m1_spacing 0.14
-    variable contact_every 4
+    variable contact_every 16
 
     # Leaf cells made of fingers, with their device, width and length
     variable fingers {
