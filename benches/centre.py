@@ -20,18 +20,19 @@ RUN_END = 2.3e-6
 FAILED_MISMATCH = 200.0
 
 
-def figures(times, columns):
+def figures(times, columns, settle=SETTLE, periods=PERIODS):
     """Return the bench's figures as (name, value) pairs and its notes."""
     values = []
     notes = []
     frequencies = {}
     for ring, pname, nname in RINGS:
         vd = [high - low for high, low in zip(columns[pname], columns[nname])]
-        result = measure(times, vd, FLOOR, SETTLE, PERIODS)
+        result = measure(times, vd, FLOOR, settle, periods)
         _, available = qualified_crossings(times, vd, FLOOR)
         notes.append(f"f0 ring {ring}: {result.note}, {available} in the run")
         frequencies[ring] = result.frequency
         values.append(("f0_mhz", result.frequency / 1e6))
+        values.append((f"f{ring.lower()}_mhz", result.frequency / 1e6))
         values.append((f"swing_{ring.lower()}_v", result.swing))
 
     # Mismatch of ring A against ring B, signed
@@ -51,12 +52,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of the centre bench from its wrdata file.")
     parser.add_argument("file", nargs="?", default=default_path("centre.txt"),
                         help="wrdata file of benches/centre.sp (default: centre.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--settle", type=int, default=SETTLE, help="qualified periods skipped after the start")
+    parser.add_argument("--periods", type=int, default=PERIODS, help="qualified periods measured")
+    parser.add_argument("--run-end", type=float, default=RUN_END, help="end of the deck's transient in seconds")
     arguments = parser.parse_args(argv)
 
     try:
         times, columns = read_columns(arguments.file, VECTORS)
-        check_end(arguments.file, times, RUN_END)
-        values, notes = figures(times, columns)
+        check_end(arguments.file, times, arguments.run_end)
+        values, notes = figures(times, columns, arguments.settle, arguments.periods)
     except MeasurementError as error:
         print(f"centre.py: error: {error}", file=sys.stderr)
         return 1
@@ -64,7 +68,7 @@ def main(argv=None):
     for note in notes:
         print(note)
     for name, value in values:
-        print(f"{name} = {value:.9g}" if name == "f0_mhz" else f"{name} = {value:.6g}")
+        print(f"{name} = {value:.9g}" if name.endswith("_mhz") else f"{name} = {value:.6g}")
     return 0
 
 

@@ -233,12 +233,12 @@ C {devices/lab_pin.sym} 1620 470 0 1 {name=p110 lab=ENB}
 C {devices/lab_pin.sym} 1580 500 0 0 {name=p111 lab=EN}
 C {devices/lab_pin.sym} 1620 530 0 1 {name=p112 lab=VSS}
 C {devices/lab_pin.sym} 1620 500 0 1 {name=p113 lab=VSS}
-T {replica, three levels of three units} 1500 -700 0 0 0.3 0.3 {}
+T {replica, four levels of one finger} 1500 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -600 0 0 {name=MREP1
-W=1
+W=4
 L=16
 nf=1
-mult=3
+mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
@@ -247,10 +247,10 @@ C {devices/lab_pin.sym} 1580 -600 0 0 {name=p501 lab=VBIAS}
 C {devices/lab_pin.sym} 1620 -570 0 1 {name=p502 lab=VBIAS}
 C {devices/lab_pin.sym} 1620 -600 0 1 {name=p503 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -500 0 0 {name=MREP2
-W=1
+W=4
 L=16
 nf=1
-mult=3
+mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
@@ -259,23 +259,23 @@ C {devices/lab_pin.sym} 1580 -500 0 0 {name=p505 lab=VBIAS}
 C {devices/lab_pin.sym} 1620 -470 0 1 {name=p506 lab=Q1}
 C {devices/lab_pin.sym} 1620 -500 0 1 {name=p507 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -400 0 0 {name=MREP3
-W=1
+W=4
 L=16
 nf=1
-mult=3
+mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 -430 0 1 {name=p508 lab=VDD}
+C {devices/lab_pin.sym} 1620 -430 0 1 {name=p508 lab=Q3}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=p509 lab=VBIAS}
 C {devices/lab_pin.sym} 1620 -370 0 1 {name=p510 lab=Q2}
 C {devices/lab_pin.sym} 1620 -400 0 1 {name=p511 lab=VDD}
-T {replica mirror device, four levels of four tail units} 1900 -700 0 0 0.3 0.3 {}
+T {replica mirror device, four levels of one finger of four tail units} 1900 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 -600 0 0 {name=MMR1
-W=2
+W=8
 L=8
 nf=1
-mult=4
+mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
@@ -284,10 +284,10 @@ C {devices/lab_pin.sym} 1980 -600 0 0 {name=p513 lab=TAIL_GATE}
 C {devices/lab_pin.sym} 2020 -570 0 1 {name=p514 lab=R1}
 C {devices/lab_pin.sym} 2020 -600 0 1 {name=p515 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 -500 0 0 {name=MMR2
-W=2
+W=8
 L=8
 nf=1
-mult=4
+mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
@@ -296,10 +296,10 @@ C {devices/lab_pin.sym} 1980 -500 0 0 {name=p517 lab=TAIL_GATE}
 C {devices/lab_pin.sym} 2020 -470 0 1 {name=p518 lab=R2}
 C {devices/lab_pin.sym} 2020 -500 0 1 {name=p519 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 -400 0 0 {name=MMR3
-W=2
+W=8
 L=8
 nf=1
-mult=4
+mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
@@ -308,10 +308,10 @@ C {devices/lab_pin.sym} 1980 -400 0 0 {name=p521 lab=TAIL_GATE}
 C {devices/lab_pin.sym} 2020 -370 0 1 {name=p522 lab=R3}
 C {devices/lab_pin.sym} 2020 -400 0 1 {name=p523 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 -300 0 0 {name=MMR4
-W=2
+W=8
 L=8
 nf=1
-mult=4
+mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
@@ -319,3 +319,15 @@ C {devices/lab_pin.sym} 2020 -330 0 1 {name=p524 lab=R3}
 C {devices/lab_pin.sym} 1980 -300 0 0 {name=p525 lab=TAIL_GATE}
 C {devices/lab_pin.sym} 2020 -270 0 1 {name=p526 lab=VSS}
 C {devices/lab_pin.sym} 2020 -300 0 1 {name=p527 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -300 0 0 {name=MREP4
+W=4
+L=16
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -330 0 1 {name=p700 lab=VDD}
+C {devices/lab_pin.sym} 1580 -300 0 0 {name=p701 lab=VBIAS}
+C {devices/lab_pin.sym} 1620 -270 0 1 {name=p702 lab=Q3}
+C {devices/lab_pin.sym} 1620 -300 0 1 {name=p703 lab=VDD}

@@ -133,7 +133,7 @@ class RunningRingTests(Case):
         run = run_post(self.write(wrdata_lines(times, columns)))
         names = [line.partition(" = ")[0] for line in run.stdout.splitlines() if " = " in line]
         self.report(" ".join(names))
-        self.assertEqual(names, ["f0_mhz", "swing_a_v", "f0_mhz", "swing_b_v", "ring_mismatch_pct"])
+        self.assertEqual(names, ["f0_mhz", "fa_mhz", "swing_a_v", "f0_mhz", "fb_mhz", "swing_b_v", "ring_mismatch_pct"])
 
 
 class StoppedRingTests(Case):
