@@ -235,3 +235,145 @@ The figures come from `signoff sim signoff/channel.toml ring --corner C`, and th
 | ff_hot | 5.491 | 1.972 | 0.642 | 4.885, -11.0% | 7.048, +28.3% | 5.932, +8.0% | 5.097, -7.2% | 4.652, -15.3% | 5.993, +9.1% |
 
 The paper's equations come closer to the ring cell than to the four-stage ring bench, because the ring cell's extra wiring and devices, which they leave out, slow the ring by about as much as their gate capacitance overstates. The extension, which holds the wiring, errs by -0.4 to +9.1%, which is more than on the four-stage ring at ss_cold and ff_hot. A ring of unequal nodes is not the uniform ring that every equation describes, so this table is a check of the script against the channel's own ring and not part of the stretch rows, which read the equations bench.
+
+## Sigma allocation of the current path
+
+The ring_mismatch row holds 3 sigma of (fA - fB) / mean(fA, fB) at zero input to 4%, over 40 samples at tt, ss_cold and ff_hot. Every device that carries the current of one ring and not the other moves that ring's frequency, each with its own sensitivity, so the mismatch budget is spent on the current path more than on the stage pairs (strand-tile architecture, section Transconductor and bias). The aim is 1% sigma at ss_cold, where the kit's mismatch weighs most (Review cases from the second reading of the plan, Case 5). This section gives each device group of the channel's schematic its measured sensitivity and its share of sigma at ss_cold.
+
+### Running the study
+
+The study script `sizing/sigma_study.py` (Python 3, standard library and the shared detector) reads the channel's schematic netlist, which `make netlists` writes to `build/netlist/channel.spice`. You run it from the project's root with `PDK_ROOT` set and ngspice on your PATH.
+
+    python3 sizing/sigma_study.py --corner ss_cold --samples 40 --workers 4
+
+| option | default | meaning |
+|---|---|---|
+| `--corner C` | ss_cold | tt, ss_cold or ff_hot |
+| `--samples N` | 40 | seeds 1 to N, at least 2 |
+| `--groups LIST` | all | comma-separated group keys (table below) and `all_on`, or all |
+| `--workers N` | 2 | ngspice runs at a time, 1 to 4, each on one thread |
+| `--sensitivity` | | run the sensitivities instead of the samples |
+| `--step S` | 1 | step of every sensitivity knob, in % of current or in mV |
+| `--supply` | | measure the VDD current instead of the samples |
+| `--list` | | print the groups with their instances, gate areas and the kit's sigma of VT |
+| `--netlist FILE` | build/netlist/channel.spice | the netlist to read |
+
+The script flattens the netlist into one line for every kit device, named by its path (for example `xringa.x1.xm5`, the tail unit of stage 1 in ring A). It drives the channel from the disabled state, with EN low until 0.1 us, both inputs at VDD/2, 1 uA into IREF from VDD, 10 fF on each output, `reltol=1e-4 rshunt=1e12`, a 0.5 ns step cap and 3 us of simulated time. Both rings are measured with the shared detector (floor 0.5 V, 3 settling and 7 measured periods). Each run has its own folder, `build/sigma/CORNER/GROUP/seed_NN` for the samples, and the script keeps a copy of the netlist it read in `build/sigma/CORNER/channel.spice`. The samples use the kit's sections with mismatch (tt_mm, ss_mm, ff_mm) and redraw it with `setseed N` and `mc_source`. Note that these sections hold nominal resistance and capacitance, so the study runs ss_cold without the high resistance and capacitance of the specification's corner.
+
+The study stops with exit status 1 and a message at the first failure. This covers a ring that reads 0, a failed or short ngspice run, an error line in the ngspice log, a netlist line that is not a subcircuit instance or does not parse, a fet in no group or in two, and a group pattern that matches nothing.
+
+### Mismatch of parallel units
+
+The kit draws a threshold shift for every device with a sigma of 8.2 mV um (nfet_g5v0d10v5) or 12 mV um (pfet_g5v0d10v5) divided by sqrt(W L mult), where `mult` is a parameter of the kit's device subcircuit. xschem writes only `m=N`, which leaves `mult` at 1, so the N parallel units of a schematic device share one draw with the sigma of a single unit, sqrt(N) too large. The study therefore writes `mult=N` right after every `m=N`, which gives each group of parallel units the sigma of N independent units, as the extracted layout has with one device for every finger. A schematic run through signoff (`--schematic`) reads the netlist as xschem writes it, so its mismatch samples overstate the mismatch of every device with more than one unit.
+
+To let one group alone carry mismatch, the script sets `mult` to 1e8 times `m` on every other fet. This leaves their currents unchanged and their mismatch 1e4 times smaller. The group's sigma of (fA - fB) / mean(fA, fB) is then its share, and `all_on` runs every device with its mismatch. Because every device keeps its draw from run to run of one seed, the all-on error of a seed should equal the sum of that seed's group errors, and the script prints the difference (`superposition_rms_pct`, `superposition_max_pct`).
+
+Sigma is the sample standard deviation (n - 1) of the 40 errors, as signoff uses, and it carries a standard error of about 11%.
+
+### Groups
+
+The gate area per side is the sum over the devices of one ring (or one side of the transconductor), and the kit's sigma of VT per side treats a stack of series levels as one device of that area. `python3 sizing/sigma_study.py --list` prints the instances of every group. The sizes below are those of the netlist that the study read.
+
+| group | instances | structure | gate area per side | kit sigma of VT per side |
+|---|---|---|---|---|
+| gm_tail, transconductor tails | xgm.xmta1, xmta2 (side A), xmtb1, xmtb2 (side B) | pfet, 2 series levels of 2 units W/L = 16/8 | 512 um2 | 0.53 mV |
+| gm_pair, input pair | xgm.xmina, xminb | pfet, 4 units W/L = 16/4 each | 256 um2 a device | 0.75 mV a device, 1.06 mV of pair offset |
+| diode, output diodes | xgm.xmda1 to xmda4, xmdb1 to xmdb4 | nfet, 4 series levels of one W/L = 8/8 device | 256 um2 | 0.51 mV |
+| replica_mirror, replica mirror devices | xringa.xmmr1 to xmmr4, xringb.xmmr1 to xmmr4 | nfet, 4 series levels of one W/L = 8/8 device | 256 um2 | 0.51 mV |
+| replica, replicas | xringa.xmrep1 to xmrep4, xringb.xmrep1 to xmrep4 | pfet, 4 series levels of one W/L = 4/16 device | 256 um2 | 0.75 mV |
+| stage_tail, tail units | xringa.x1.xm5 to x4.xm5, likewise in xringb | nfet, 2 units W/L = 2/8 in each stage | 32 um2 a stage | 1.45 mV a stage |
+| stage_load, stage loads | xm3 and xm4 of every stage | pfet, 1 unit W/L = 1/8, 8 in a ring | 8 um2 a load | 4.24 mV a load |
+| stage_pair, stage pairs | xm1 and xm2 of every stage | nfet, 2 units W/L = 4/4 | 32 um2 a device | 1.45 mV a device |
+| bias, bias mirror | xbias.xmnr, xmnm, xmpd | shared by both sides | 32, 32 and 128 um2 | |
+| switch | enable switches, pull-downs, balance devices and the EN inverter of both rings | single units of 0.5 and 1 um2 | | |
+
+### Sensitivities
+
+The sensitivities come from runs without mismatch (kit section ss at -40 C and 3.0 V for ss_cold). Each knob moves one quantity of ring A by one step up and one step down, and the figure is the central slope of 100 (fA - fB) / mean(fA, fB), so a positive value means that ring A runs faster. The script first runs an operating point with EN high to find the currents that the knobs scale. At ss_cold these are 0.7586 uA in ring A's replica mirror, 1.5331 uA in a tail unit and 0.7587 uA in the output diode and in the transconductor tail of side A.
+
+    python3 sizing/sigma_study.py --corner ss_cold --sensitivity --workers 4
+
+The tt and ff_hot columns come from the same command with `--corner tt` and `--corner ff_hot`.
+
+| knob | how it is applied | ss_cold | tt | ff_hot |
+|---|---|---|---|---|
+| replica feed | current source across ring A's replica mirror stack (VBIAS_A to VSS), +/-1% | +0.494 %/% | +0.497 %/% | +0.496 %/% |
+| tail current, four units | current source across each of ring A's four tail units, +/-1%, switched with EN | +0.032 %/% | +0.042 %/% | +0.050 %/% |
+| tail current, one unit | the same on stage 1's tail unit alone | +0.008 %/% | +0.011 %/% | +0.014 %/% |
+| common current I0 | current source from VDD into ring A's output diode, which moves the tails and the replica together, +/-1% | +0.522 %/% | +0.535 %/% | +0.542 %/% |
+| transconductor tail | current source from VDD into side A's source node, across its tail stack, +/-1% | +0.341 %/% | +0.338 %/% | +0.336 %/% |
+| replica VT | every load gate of ring A held 1 mV below VBIAS_A, as a replica with 1 mV more of VT magnitude | +0.119 %/mV | +0.100 %/mV | +0.088 %/mV |
+| one load VT | the gate of stage 1's load XM3 alone held 1 mV below VBIAS_A, as a load with 1 mV less of VT magnitude | +0.0147 %/mV | +0.0123 %/mV | +0.0108 %/mV |
+| input offset | 1 mV of differential input, INP above INN | +0.406 %/mV | +0.373 %/mV | +0.344 %/mV |
+
+The replica's threshold cannot take a series source inside a diode. A replica whose VT magnitude is 1 mV larger carries its current with its gate 1 mV lower, and every load gate follows the replica's gate. The study therefore puts a 1 mV source between VBIAS_A and the load gates, which moves the loads exactly as that replica would while the replica and its current stay as they are.
+
+The knobs add up at this step. The common current moves the replica feed and the four tails together, and 0.494 + 0.032 = 0.526 against the measured 0.522. At ss_cold the upward and downward steps give slopes within 2% of each other, and the script's second reading after 12 settling periods (the `_late` figures, on 4.5 us runs) lies within 1.3% of the first. The tail units are the exception in both, with small slopes that read 0.029 and 0.036 for four units up and down, and 0.026 after 12 settling periods.
+
+The tail sources follow EN. A first version of the knob used a plain source, which kept flowing while EN was low and charged the tail's source node above the open switch. The kick that this node gave the tail gates when EN rose outlasted the 3 settling periods, and on an earlier schematic stage 1's tail unit alone read -0.38 %/% after 3 settling periods and about -0.06 %/% after 12.
+
+The replica feed and the tail current depend on the ratio of the tail current to the replica's current, which sets where the loads sit against the edge of saturation. Here a tail unit carries 2.02 times the replica's current at ss_cold (2.08 at tt, 2.14 at ff_hot), close to the 2 that the replica's size assumes, and the tail current alone hardly moves the ring. An earlier schematic, whose tail unit carried 2.31 times the replica's current at ss_cold, gave +0.787 for the replica feed and -0.220 for the four tails with the same command. The replica feed near 0.5 is close to the 0.59 of the second-review study (strand-tile architecture, section Transconductor and bias).
+
+### Allocation at ss_cold
+
+`python3 sizing/sigma_study.py --corner ss_cold --samples 40 --workers 4` ran 440 transients (10 groups and all_on, 40 seeds each) in 11 minutes 44 seconds.
+
+| line | gate area per side | sensitivity used | predicted share | measured share (sigma) | mean | of the variance |
+|---|---|---|---|---|---|---|
+| input pair (gm_pair) | 256 um2 a device | input offset, +0.406 %/mV | 0.431% | 0.441% | +0.051% | 30% |
+| transconductor tails (gm_tail) | 512 um2 | transconductor tail, +0.341 %/% | | 0.387% | -0.091% | 23% |
+| stage loads (stage_load) | 8 loads of 8 um2 | one load VT, +0.0147 %/mV | 0.249% | 0.321% | +0.056% | 16% |
+| replica mirror devices (replica_mirror) | 256 um2 | replica feed, +0.494 %/% | 0.276% | 0.320% | +0.090% | 16% |
+| output diodes (diode) | 256 um2 | common current, +0.522 %/% | 0.292% | 0.301% | -0.016% | 14% |
+| replicas (replica) | 256 um2 | replica VT, +0.119 %/mV | 0.126% | 0.113% | -0.006% | 2% |
+| tail units (stage_tail) | 4 units of 32 um2 | one tail unit, +0.008 %/% | 0.026% | 0.030% | +0.007% | 0.1% |
+| stage pairs (stage_pair) | 8 devices of 32 um2 | | | 0.003% | 0.000% | 0% |
+| switches (switch) | | | | 0.0002% | 0.0001% | 0% |
+| bias mirror (bias) | shared by both sides | | | 0.0001% | 0.0001% | 0% |
+| root-sum-square of the shares | | | | 0.809% | | |
+| all devices (all_on) | | | | 0.874% | +0.097% | |
+
+The predicted share is sqrt(2) times the sensitivity times the spread of one side, because ring A and ring B each draw their own devices. The spread of a current is the kit's sigma of VT times gm/Id. The table takes 7.72 /V for the NMOS devices, the ss_cold figure of a W = 2 um, L = 8 um device at 1 uA (Review cases from the second reading of the plan, Case 5), while the output diodes and the replica mirror devices here carry 0.76 uA at the same W/L, so their predictions are rough. The tail units count as four independent units of the one-unit sensitivity, and the loads as eight of the one-load sensitivity measured on stage 1. The transconductor tails have no prediction, because the gm/Id of their stack was not measured. Their share implies a spread of 0.80% of a side's tail current.
+
+The measured shares and the predictions agree within 4% for the input pair and the output diodes, and within 17% for the replica mirror, the replica and the tail units. The loads read 29% above their prediction, which takes every load to have the sensitivity of stage 1's XM3. No other load was measured.
+
+The shares add in squares to 0.809%, and all devices together give 0.874% with a mean of +0.097%. Summed over the groups, each seed's errors give its all-on error within 0.040% (0.017% rms, `superposition_max_pct` and `superposition_rms_pct`), so the rings respond linearly to this much mismatch. The two totals still differ, because over 40 seeds the groups' errors are not uncorrelated. Computed from the study's printed samples, the correlations between groups run from -0.27 to +0.33, which is ordinary for 21 pairs of independent draws (standard error about 0.16), and their cross terms add 0.11 %² to the 0.65 %² of the shares.
+
+| figure | ss_cold, schematic with mult | target |
+|---|---|---|
+| sigma, all devices | 0.874% | 1% (aim) |
+| sigma, root-sum-square of the shares | 0.809% | 1% (aim) |
+| 3 sigma, all devices | 2.62% | 4% (ring_mismatch row) |
+| mean + 3 sigma, all devices | 2.72% | 4% (ring_mismatch row) |
+
+Both totals meet the 1% aim, the all-on sigma by 13%, which is a little more than the 11% standard error of a 40-sample sigma. The row passes at ss_cold on the schematic with 1.28% to spare. signoff judges a 3sigma row on mean - 3 sigma and mean + 3 sigma (signoff's help on the specification table), so the mean counts as well. The same command on the earlier schematic, with the replica at 144 um2 and the tail ratio of 2.31, gave 1.118% all on and 0.964% as the root-sum-square.
+
+The study has not been run at tt or ff_hot, nor on the extracted channel.
+
+### Sizing the dominant terms
+
+The input pair and the transconductor tails now hold over half of the variance, and the loads, the replica mirror and the output diodes hold 14 to 16% each. The loads belong to the signed-off stage, where their size also sets the swing and part of the node capacitance (Delay stage, section Devices), so they stay as they are. The kit's sigma falls as 1/sqrt(area), so doubling the gate area of the input pair and of the transconductor tails would bring their shares to about 0.31 and 0.27%, and the root-sum-square to about 0.69%. This is arithmetic on the table above and has not been simulated.
+
+## Current tally at every corner
+
+The sizing script's tally (section Current tally) derives every line from IREF through mirror ratios and gives 22 uA at every corner.
+
+    tclsh sizing/ring_frequency.tcl --corner C --tally
+
+| block | tally at tt, ss_cold and ff_hot |
+|---|---|
+| bias mirror | 2 uA |
+| transconductor | 2 uA |
+| ring A, ring B | 8 uA each |
+| replica A, replica B | 1 uA each |
+| total | 22 uA against 25 uA |
+
+`python3 sizing/sigma_study.py --corner C --supply` runs the channel's schematic without mismatch (kit section tt, ss or ff) with EN rising at 0.1 us, zero input and IREF from VDD, and averages the VDD current over ring A's 7 measured periods.
+
+| corner | averaged over | VDD current | row |
+|---|---|---|---|
+| tt | 0.799 to 1.775 us | 18.57 uA | at most 25 uA |
+| ss_cold | 0.744 to 1.607 us | 17.34 uA | at most 25 uA |
+| ff_hot | 0.829 to 1.876 us | 19.59 uA | at most 25 uA |
+
+The schematic draws 2.4 to 4.7 uA less than the tally. The transconductor tails carry 0.76 uA at ss_cold, 0.80 uA at tt and 0.83 uA at ff_hot where the tally assumes IREF = 1 uA, and the tail units and replicas follow them (1.53, 1.67 and 1.78 uA a tail unit). These currents come from the operating points of the sensitivity runs above. The transconductor tails do not copy IREF one to one in this schematic, so the tally's assumption that mirror ratios set every line does not hold for it, and the tally overstates the current. These runs use the kit's nominal resistance and capacitance at every corner, and the degeneration resistor carries no DC current at zero input.
