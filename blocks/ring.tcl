@@ -80,154 +80,16 @@ for {set index 0} {$index < 4} {incr index} {
 }
 set last_x [lindex $stage_x end]
 
-# Side column left of stage 1
+# Lane between the side column and stage 1
 #
-# The replica MREP is three series levels of three pfet_w1_l16 units and its
-# mirror device MMR four series levels of four nfet_w2_l8 units. A level's
-# units share one row, and the nets between levels (Q1, Q2, R1 to R3) are
-# tracks in the channels between the rows. MINP and MINN make ENB.
-set mirror_upper [concat \
-    [list {nfet_w2_l8_dummy VSS VSS VSS}] \
-    [lrepeat 4 {nfet_w2_l8 R2 R1 TAIL_GATE}] \
-    [lrepeat 4 {nfet_w2_l8 R1 VBIAS TAIL_GATE}] \
-    [list {nfet_w2_l8_dummy VSS VSS VSS}]]
-set mirror_lower [concat \
-    [list {nfet_w2_l8_dummy VSS VSS VSS}] \
-    [lrepeat 4 {nfet_w2_l8 R3 R2 TAIL_GATE}] \
-    [lrepeat 4 {nfet_w2_l8 VSS R3 TAIL_GATE}] \
-    [list {nfet_w2_l8_dummy VSS VSS VSS}] \
-    [list {nfet_w1_l0p5 VSS ENB EN}]]
-set replica_upper [with_dummies [lrepeat 3 {pfet_w1_l16 Q1 VBIAS VBIAS}] {pfet_w1_l16_dummy VDD VDD VDD}]
-set replica_middle [with_dummies [lrepeat 3 {pfet_w1_l16 Q2 Q1 VBIAS}] {pfet_w1_l16_dummy VDD VDD VDD}]
-set replica_lower [concat \
-    [with_dummies [lrepeat 3 {pfet_w1_l16 VDD Q2 VBIAS}] {pfet_w1_l16_dummy VDD VDD VDD}] \
-    [list {pfet_w1_l0p5 VDD ENB EN}]]
-
-set margin 1.0
-set riser_pitch 0.9
-set widest 0.0
-foreach units [list $mirror_upper $mirror_lower $replica_upper $replica_middle $replica_lower] {
-    set widest [expr {max($widest, [row_width [cells_of $units]])}]
-}
-set replica_width [row_width [cells_of $replica_lower]]
-set side_width [expr {ceil($margin + $widest + $margin)}]
-
-# Leave a lane between the side column and stage 1 for the EN and ENB risers,
-# as wide as the stage's gap between its p+ and n+ rings, because the side
-# column's n-well faces stage 1's p+ ring across it
+# The lane is as wide as the stage's gap between its p+ and n+ rings,
+# because the side column's n-well faces stage 1's p+ ring across it. It
+# holds the EN and ENB risers.
 set lane 2.0
+set riser_pitch 0.9
 set side_right [expr {$stage_ring_left - $lane - $ring_width}]
-set side_left [expr {$side_right - $side_width}]
-set row_x [expr {$side_left + $margin}]
-
-# Risers: Q2 and VBIAS right of the replica's rows, R2 over the mirror's left
-# dummies, ENB and EN in the lane
-set riser_q2 [expr {$row_x + $replica_width + 0.6}]
-set riser_vbias [expr {$riser_q2 + $riser_pitch}]
-set riser_r2 [expr {$row_x + [dict get [finger_geometry nfet_w2_l8_dummy] pitch] / 2.0}]
 set riser_enb [expr {$side_right + $ring_width + 0.6}]
 set riser_en [expr {$riser_enb + $riser_pitch}]
-
-# Tie a row-end dummy's source and drain bar to the guard ring beside it
-#
-# The dummies of rows whose channel has no supply track reach their bulk
-# this way, which saves that track's height.
-proc tie_dummy {terminals which ring_x} {
-    set terminal [lindex $terminals [expr {$which eq "first" ? 0 : [llength $terminals] - 2}]]
-    lassign $terminal net x y1 y2
-    if {$which eq "first"} {
-        paint_rect m1 [expr {$ring_x - 0.2}] $y1 [expr {$x + 0.14}] $y2
-    } else {
-        paint_rect m1 [expr {$x - 0.14}] $y1 [expr {$ring_x + 0.2}] $y2
-    }
-}
-
-# Side NMOS: one gate channel on the stages' TAIL_GATE track, a flipped row
-# above it and a row below it, each with its own source and drain channel
-set mirror_w [dict get [finger_geometry nfet_w2_l8] w]
-set side_gate_bottom [expr {$tail_gate_y - 1.06}]
-set side_gate_tracks [track_positions {EN TAIL_GATE} $side_gate_bottom]
-set side_gate_top [expr {$side_gate_bottom + [channel_height 2]}]
-set upper_y [expr {$side_gate_top + $mirror_w + 1.03}]
-set upper_terminals [row $mirror_upper $row_x $upper_y 1]
-set upper_bottom [expr {$upper_y + 0.65}]
-set upper_tracks [track_positions {R2 R1 VBIAS} $upper_bottom]
-set upper_top [expr {$upper_bottom + [channel_height 3]}]
-set lower_y [expr {$side_gate_bottom - $mirror_w - 1.03}]
-set lower_terminals [row $mirror_lower $row_x $lower_y 0]
-set lower_top [expr {$lower_y - 0.65}]
-set lower_bottom [expr {$lower_top - [channel_height 4]}]
-set lower_tracks [track_positions {VSS R3 R2 ENB} $lower_bottom]
-set nmos_inner_top [expr {$upper_top + 0.6}]
-set nmos_height [expr {ceil($nmos_inner_top - ($lower_bottom - 0.6) - 1e-9)}]
-set side_p_ring [guard_ring p $side_left [expr {$nmos_inner_top - $nmos_height}] $side_right $nmos_inner_top]
-
-# Side PMOS: the top gate channel on the stages' VBIAS track, then rows
-# upper, middle (flipped) and lower downwards
-set replica_w [dict get [finger_geometry pfet_w1_l16] w]
-set side_bias_bottom [expr {$bias_y - 0.46}]
-set side_bias_tracks [track_positions {VBIAS} $side_bias_bottom]
-set side_bias_top [expr {$side_bias_bottom + [channel_height 1]}]
-set replica_upper_y [expr {$side_bias_bottom - $replica_w - 1.03}]
-set replica_upper_terminals [row $replica_upper $row_x $replica_upper_y 0]
-set series_top [expr {$replica_upper_y - 0.65}]
-set series_bottom [expr {$series_top - [channel_height 3]}]
-set series_tracks [track_positions {Q2 Q1 VBIAS} $series_bottom]
-set replica_middle_y [expr {$series_bottom - 0.65}]
-set replica_middle_terminals [row $replica_middle $row_x $replica_middle_y 1]
-set replica_gate_top [expr {$replica_middle_y - $replica_w - 1.03}]
-set replica_gate_bottom [expr {$replica_gate_top - [channel_height 2]}]
-set replica_gate_tracks [track_positions {EN VBIAS} $replica_gate_bottom]
-set replica_lower_y [expr {$replica_gate_bottom - $replica_w - 1.03}]
-set replica_lower_terminals [row $replica_lower $row_x $replica_lower_y 0]
-set supply_top [expr {$replica_lower_y - 0.65}]
-set supply_bottom [expr {$supply_top - [channel_height 3]}]
-set supply_tracks [track_positions {VDD Q2 ENB} $supply_bottom]
-
-# Place the n+ ring as low as its gap to the p+ ring allows
-set pmos_inner_top [expr {$side_bias_top + 0.6}]
-set pmos_lowest [expr {[lindex [dict get $side_p_ring outer] 3] + 2.0 + $ring_width}]
-set pmos_needed [expr {$supply_bottom - 0.6}]
-if {$pmos_lowest > $pmos_needed + 1e-9} {
-    error "the replica's rows do not fit between the mirror device and the VBIAS track"
-}
-set pmos_height [expr {ceil($pmos_inner_top - $pmos_needed - 1e-9)}]
-set pmos_inner_bottom [expr {max($pmos_lowest, $pmos_inner_top - $pmos_height)}]
-set side_n_ring [guard_ring n $side_left $pmos_inner_bottom $side_right [expr {$pmos_inner_bottom + $pmos_height}]]
-
-# Dummies of the rows without a supply track
-tie_dummy $upper_terminals first $side_left
-tie_dummy $upper_terminals last $side_right
-foreach terminals [list $replica_upper_terminals $replica_middle_terminals] {
-    tie_dummy $terminals first $side_left
-    tie_dummy $terminals last $side_right
-}
-
-# Side column straps and tracks
-set replica_terminals [concat $replica_upper_terminals $replica_middle_terminals]
-set side_channels [list \
-    gate [list [concat $upper_terminals $lower_terminals] $side_gate_tracks $side_gate_bottom $side_gate_top] \
-    upper [list $upper_terminals $upper_tracks $upper_bottom $upper_top] \
-    lower [list $lower_terminals $lower_tracks $lower_bottom $lower_top] \
-    bias [list $replica_upper_terminals $side_bias_tracks $side_bias_bottom $side_bias_top] \
-    series [list $replica_terminals $series_tracks $series_bottom $series_top] \
-    replica_gate [list [concat $replica_middle_terminals $replica_lower_terminals] $replica_gate_tracks $replica_gate_bottom $replica_gate_top] \
-    supply [list $replica_lower_terminals $supply_tracks $supply_bottom $supply_top]]
-set side_reach [dict create]
-foreach {name channel} $side_channels {
-    lassign $channel terminals tracks bottom top
-    dict set side_reach $name [connect $terminals $tracks $bottom $top]
-}
-
-# Return the x extent of a side track, widened to reach more points
-proc side_extent {channel net args} {
-    global side_reach
-    if {![dict exists $side_reach $channel $net]} {
-        error "side track $net in the $channel channel has no terminal"
-    }
-    set points [concat [dict get $side_reach $channel $net] $args]
-    return [list [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]]
-}
 
 # Run a supply track from one side of a ring to the other
 proc ring_track {ring y} {
@@ -238,29 +100,7 @@ proc ring_track {ring y} {
     track $y $left $right
 }
 
-# Side tracks, ending at the risers or running on into the stages
-set tail_gate_end [expr {$last_x + [lindex $tail_gate_box 0] + 0.3}]
-set bias_end [expr {$last_x + [lindex $bias_box 0] + 0.3}]
-track [dict get $side_gate_tracks EN] {*}[side_extent gate EN $riser_en]
-track $tail_gate_y {*}[side_extent gate TAIL_GATE $tail_gate_end]
-track [dict get $upper_tracks R2] {*}[side_extent upper R2 $riser_r2]
-track [dict get $upper_tracks R1] {*}[side_extent upper R1]
-track [dict get $upper_tracks VBIAS] {*}[side_extent upper VBIAS $riser_vbias]
-ring_track $side_p_ring [dict get $lower_tracks VSS]
-track [dict get $lower_tracks R3] {*}[side_extent lower R3]
-track [dict get $lower_tracks R2] {*}[side_extent lower R2 $riser_r2]
-track [dict get $lower_tracks ENB] {*}[side_extent lower ENB $riser_enb]
-track $bias_y {*}[side_extent bias VBIAS $riser_vbias $bias_end]
-track [dict get $series_tracks Q2] {*}[side_extent series Q2 $riser_q2]
-track [dict get $series_tracks Q1] {*}[side_extent series Q1]
-track [dict get $series_tracks VBIAS] {*}[side_extent series VBIAS $riser_vbias]
-track [dict get $replica_gate_tracks EN] {*}[side_extent replica_gate EN $riser_en]
-track [dict get $replica_gate_tracks VBIAS] {*}[side_extent replica_gate VBIAS $riser_vbias]
-ring_track $side_n_ring [dict get $supply_tracks VDD]
-track [dict get $supply_tracks Q2] {*}[side_extent supply Q2 $riser_q2]
-track [dict get $supply_tracks ENB] {*}[side_extent supply ENB $riser_enb]
-
-# Bottom strip: tail switches, pull-downs and balance devices
+# Bottom strip: tail switches, pull-downs, balance devices and MINN
 set strip_inner_top [expr {$stage_bottom - 0.7 - $ring_width}]
 set strip_sd_top [expr {$strip_inner_top - 0.6}]
 set strip_sd_bottom [expr {$strip_sd_top - [channel_height 2]}]
@@ -274,7 +114,10 @@ set strip_height [expr {ceil($strip_inner_top - $strip_gate_bottom + 0.6 - 1e-9)
 set strip_right [expr {$last_x + $stage_ring_right - $ring_width}]
 set strip_ring [guard_ring p [expr {$stage_ring_left + $ring_width}] [expr {$strip_inner_top - $strip_height}] $strip_right $strip_inner_top]
 
-set strip_terminals {}
+# Place MINN at the strip's left end, below stage 1's free corner
+set minn_x 1.0
+set minn_terminals [row [list {nfet_w1_l0p5 VSS ENB EN}] $minn_x $strip_y 1]
+set strip_terminals $minn_terminals
 set locals {}
 foreach x $stage_x index {1 2 3 4} {
     foreach {kind cell gate} {T nfet_w2_l0p5 EN P nfet_w1_l0p5 VSS N nfet_w1_l0p5 ENB} {
@@ -307,29 +150,213 @@ foreach local $locals {
     }
 }
 
-# Side risers
-riser $riser_vbias [dict get $upper_tracks VBIAS] $bias_y
-foreach y [list [dict get $upper_tracks VBIAS] [dict get $replica_gate_tracks VBIAS] [dict get $series_tracks VBIAS] $bias_y] {
-    via2 $riser_vbias $y
+# Take MINN's drain left to the ENB riser
+set minn_drain [lindex [lindex $minn_terminals 1] 1]
+paint_rect m1 [expr {$minn_drain - 0.14}] [expr {$strip_y + 0.30}] [expr {$minn_drain + 0.14}] [expr {$local_y + 0.16}]
+via1 $minn_drain $local_y
+track $local_y $riser_enb $minn_drain
+via2 $riser_enb $local_y
+
+# Side column left of stage 1
+#
+# MREP and MMR are four series fingers each, two to a row. A finger lists
+# the net of its left pad first, so that the nets between levels meet at
+# the pads of neighbouring fingers (Q1, Q3, R1, R3) or in one column of two
+# rows (Q2, R2). Every row has its gates up, and the gates of a column share
+# one strap over the upper finger.
+#
+# The replica's dummies are W = 4 um, L = 4 um fingers, because dummies of
+# the replica's length would widen the column by 24 um. Their poly faces
+# the end finger at the same spacing as a neighbouring finger's poly.
+set mirror_dummy {nfet_w8_l8_dummy VSS VSS VSS}
+set replica_dummy {pfet_w4_l4_dummy VDD VDD VDD}
+set mirror_lower [with_dummies {{nfet_w8_l8 R2 R3 TAIL_GATE} {nfet_w8_l8 R3 VSS TAIL_GATE}} $mirror_dummy]
+set mirror_upper [with_dummies {{nfet_w8_l8 R2 R1 TAIL_GATE} {nfet_w8_l8 R1 VBIAS TAIL_GATE}} $mirror_dummy]
+set replica_lower [with_dummies {{pfet_w4_l16 Q2 Q3 VBIAS} {pfet_w4_l16 Q3 VDD VBIAS}} $replica_dummy]
+set replica_upper [with_dummies {{pfet_w4_l16 Q2 Q1 VBIAS} {pfet_w4_l16 Q1 VBIAS VBIAS}} $replica_dummy]
+set minp {pfet_w1_l0p5 VDD ENB EN}
+
+set margin 0.2
+set widest 0.0
+foreach units [list $mirror_lower $mirror_upper $replica_lower $replica_upper] {
+    set widest [expr {max($widest, [row_width [cells_of $units]])}]
 }
-riser $riser_q2 [dict get $supply_tracks Q2] [dict get $series_tracks Q2]
-foreach y [list [dict get $supply_tracks Q2] [dict get $series_tracks Q2]] {
-    via2 $riser_q2 $y
+set side_width [expr {ceil($margin + $widest + $margin - 1e-9)}]
+set side_left [expr {$side_right - $side_width}]
+set row_x [expr {$side_left + $margin}]
+
+# Finger heights
+#
+# Poly reaches 0.6 um above a finger's diffusion and 0.2 um below it.
+set m1_space $strand_tile::m1_spacing
+set poly_space 0.21
+set poly_head 0.6
+set poly_foot 0.2
+set mirror_w [dict get [finger_geometry nfet_w8_l8] w]
+set pad_bottom [lindex [dict get [finger_geometry nfet_w8_l8] pad_low] 0]
+set mirror_gate_top [lindex [dict get [finger_geometry nfet_w8_l8] pad_high] 1]
+set replica_gate_top [lindex [dict get [finger_geometry pfet_w4_l16] pad_high] 1]
+set minp_gate_top [lindex [dict get [finger_geometry pfet_w1_l0p5] pad_high] 1]
+
+# Mirror rows in a p+ ring from the strip's bottom
+#
+# The upper row's poly foot keeps the poly spacing from the lower row's
+# poly head, so its source and drain pads sit beside the lower row's gate
+# pads. The TAIL_GATE track crosses the upper row.
+set p_inner_bottom [lindex [dict get $strip_ring inner] 1]
+set mirror_lower_y [expr {$p_inner_bottom + $m1_space - $pad_bottom}]
+set mirror_upper_y [expr {$mirror_lower_y + $mirror_w + $poly_head + $poly_space + $poly_foot}]
+set mirror_lower_terminals [row $mirror_lower $row_x $mirror_lower_y 0]
+set mirror_upper_terminals [row $mirror_upper $row_x $mirror_upper_y 0]
+set side_p_ring [guard_ring p $side_left $p_inner_bottom $side_right [expr {$mirror_upper_y + $mirror_gate_top + $m1_space}]]
+
+# Replica rows in an n+ ring, as low as its gap to the p+ ring allows
+#
+# The upper row's gate pads reach the top of the VBIAS track. The lower
+# row's gate pads end at the upper row's poly foot, and MINP sits below the
+# lower row.
+set half_track [expr {$strand_tile::track_width / 2.0}]
+set replica_upper_y [expr {$bias_y + $half_track - $replica_gate_top}]
+set replica_lower_y [expr {$replica_upper_y - $poly_foot - $replica_gate_top}]
+set minp_y [expr {$replica_lower_y + $pad_bottom - $m1_space - $minp_gate_top}]
+set n_inner_bottom [expr {[lindex [dict get $side_p_ring outer] 3] + 2.0 + $ring_width}]
+if {$minp_y + $pad_bottom < $n_inner_bottom + $m1_space - 1e-9} {
+    error "MINP does not fit between the replica's rows and the mirror device"
 }
-riser $riser_r2 [dict get $lower_tracks R2] [dict get $upper_tracks R2]
-foreach y [list [dict get $lower_tracks R2] [dict get $upper_tracks R2]] {
-    via2 $riser_r2 $y
+set replica_lower_terminals [row $replica_lower $row_x $replica_lower_y 0]
+set replica_upper_terminals [row $replica_upper $row_x $replica_upper_y 0]
+set side_n_ring [guard_ring n $side_left $n_inner_bottom $side_right [expr {$bias_y + $half_track + $m1_space}]]
+if {[lindex [dict get $side_n_ring outer] 3] > $stage_n_top + 1e-9} {
+    error "the side column's n+ ring reaches above the stages' n+ rings"
 }
 
+# Place MINP below the lower row's right dummy, where the EN and ENB jogs
+# to the lane are short
+set minp_x [on_grid [expr {$side_right - $margin - [row_width [list [lindex $minp 0]]] - 1.0}] "MINP x"]
+set minp_terminals [row [list $minp] $minp_x $minp_y 0]
+
+# Side column wiring
+
+# Return the terminal of a row's unit, counted from 0, by S, D or G
+proc terminal {terminals unit which} {
+    set index [lsearch {S D G} $which]
+    if {$index < 0} {
+        error "terminal '$which' is not S, D or G"
+    }
+    return [lindex $terminals [expr {3 * $unit + $index}]]
+}
+
+# Join two pads of one row side by side on metal1
+proc jumper {from to} {
+    lassign $from net_a x_a y1 y2
+    lassign $to net_b x_b
+    if {$net_a ne $net_b} {
+        error "a jumper would join $net_a to $net_b"
+    }
+    paint_rect m1 [expr {min($x_a, $x_b) - 0.14}] $y1 [expr {max($x_a, $x_b) + 0.14}] $y2
+}
+
+# Join two pads in one column on metal1, over the finger between them
+proc column_strap {from to} {
+    lassign $from net_a x_a y1_a y2_a
+    lassign $to net_b x_b y1_b y2_b
+    if {$net_a ne $net_b} {
+        error "a column strap would join $net_a to $net_b"
+    }
+    if {abs($x_a - $x_b) > 1e-6} {
+        error "pads of $net_a at x = $x_a and $x_b are not in one column"
+    }
+    paint_rect m1 [expr {$x_a - 0.14}] [expr {min($y1_a, $y1_b)}] [expr {$x_a + 0.14}] [expr {max($y2_a, $y2_b)}]
+}
+
+# Tie a row-end dummy's source and drain bar to the guard ring beside it
+proc tie_dummy {terminals which ring_x} {
+    set terminal [lindex $terminals [expr {$which eq "first" ? 0 : [llength $terminals] - 2}]]
+    lassign $terminal net x y1 y2
+    if {$which eq "first"} {
+        paint_rect m1 [expr {$ring_x - 0.2}] $y1 [expr {$x + 0.14}] $y2
+    } else {
+        paint_rect m1 [expr {$x - 0.14}] $y1 [expr {$ring_x + 0.2}] $y2
+    }
+}
+
+# Tie the dummies to the rings and the supply ends to the dummies
+foreach terminals [list $mirror_lower_terminals $mirror_upper_terminals $replica_lower_terminals $replica_upper_terminals] {
+    tie_dummy $terminals first $side_left
+    tie_dummy $terminals last $side_right
+}
+jumper [terminal $mirror_lower_terminals 2 D] [terminal $mirror_lower_terminals 3 S]
+jumper [terminal $replica_lower_terminals 2 D] [terminal $replica_lower_terminals 3 S]
+
+# Nets between levels
+jumper [terminal $mirror_lower_terminals 1 D] [terminal $mirror_lower_terminals 2 S]
+jumper [terminal $mirror_upper_terminals 1 D] [terminal $mirror_upper_terminals 2 S]
+jumper [terminal $replica_lower_terminals 1 D] [terminal $replica_lower_terminals 2 S]
+jumper [terminal $replica_upper_terminals 1 D] [terminal $replica_upper_terminals 2 S]
+column_strap [terminal $mirror_lower_terminals 1 S] [terminal $mirror_upper_terminals 1 S]
+column_strap [terminal $replica_lower_terminals 1 S] [terminal $replica_upper_terminals 1 S]
+
+# Gates of each column to their track
+#
+# A gate strap runs over the upper finger, which carries no other metal1
+# between its pads.
+set tail_gate_vias {}
+set bias_vias {}
+foreach unit {1 2} {
+    column_strap [terminal $mirror_lower_terminals $unit G] [terminal $mirror_upper_terminals $unit G]
+    set x [lindex [terminal $mirror_upper_terminals $unit G] 1]
+    via1 $x $tail_gate_y
+    lappend tail_gate_vias $x
+
+    column_strap [terminal $replica_lower_terminals $unit G] [terminal $replica_upper_terminals $unit G]
+    set x [lindex [terminal $replica_upper_terminals $unit G] 1]
+    via1 $x $bias_y
+    lappend bias_vias $x
+}
+
+# Diode connection of MREP1 up its drain column to the VBIAS track
+lassign [terminal $replica_upper_terminals 2 D] net x y1
+paint_rect m1 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] [expr {$bias_y + $half_track}]
+via1 $x $bias_y
+lappend bias_vias $x
+
+# Drain of MMR1 on a metal3 riser up to the VBIAS track
+lassign [terminal $mirror_upper_terminals 2 D] net x y1 y2
+set y [expr {($y1 + $y2) / 2.0}]
+set riser_vbias [expr {$x + 0.6}]
+via1 $x $y
+track $y $x $riser_vbias
+via2 $riser_vbias $y
+riser $riser_vbias $y $bias_y
+via2 $riser_vbias $bias_y
+
+# Take MINP's source to the n+ ring and its drain and gate to the lane
+lassign [terminal $minp_terminals 0 S] net x y1 y2
+paint_rect m1 [expr {$x - 0.14}] [expr {$n_inner_bottom - 0.2}] [expr {$x + 0.14}] $y2
+lassign [terminal $minp_terminals 0 D] net x y1 y2
+set enb_top [expr {($y1 + $y2) / 2.0}]
+via1 $x $enb_top
+track $enb_top $x $riser_enb
+via2 $riser_enb $enb_top
+lassign [terminal $minp_terminals 0 G] net x y1 y2
+set en_top [expr {($y1 + $y2) / 2.0}]
+via1 $x $en_top
+track $en_top $x $riser_en
+via2 $riser_en $en_top
+
+# Side tracks, running on into the stages
+set tail_gate_end [expr {$last_x + [lindex $tail_gate_box 0] + 0.3}]
+set bias_end [expr {$last_x + [lindex $bias_box 0] + 0.3}]
+set tail_gate_start [tcl::mathfunc::min {*}$tail_gate_vias]
+set bias_start [tcl::mathfunc::min {*}$bias_vias]
+track $tail_gate_y $tail_gate_start $tail_gate_end
+track $bias_y $bias_start $bias_end
+
 # Lane risers down to the strip
-riser $riser_enb [dict get $strip_gate_tracks ENB] [dict get $supply_tracks ENB]
-foreach y [list [dict get $strip_gate_tracks ENB] [dict get $lower_tracks ENB] [dict get $supply_tracks ENB]] {
-    via2 $riser_enb $y
-}
-riser $riser_en [dict get $strip_gate_tracks EN] [dict get $replica_gate_tracks EN]
-foreach y [list [dict get $strip_gate_tracks EN] [dict get $side_gate_tracks EN] [dict get $replica_gate_tracks EN]] {
-    via2 $riser_en $y
-}
+riser $riser_enb [dict get $strip_gate_tracks ENB] $enb_top
+via2 $riser_enb [dict get $strip_gate_tracks ENB]
+riser $riser_en [dict get $strip_gate_tracks EN] $en_top
+via2 $riser_en [dict get $strip_gate_tracks EN]
 
 # Stage links on metal4
 #
@@ -393,11 +420,10 @@ paint_rect m1 [lindex $side_n_outer 2] $stage_n_bottom $stage_ring_left [expr {m
 paint_rect nwell [lindex $side_n_outer 2] [expr {$stage_n_bottom - $well_margin}] $stage_ring_left [expr {[lindex $side_n_outer 3] + $well_margin}]
 
 # Pins
-lassign [side_extent gate TAIL_GATE] x1
+set x1 $tail_gate_start
 pin TAIL_GATE m2 $x1 [expr {$tail_gate_y - 0.16}] [expr {$x1 + 0.3}] [expr {$tail_gate_y + 0.16}]
-lassign [side_extent bias VBIAS] x1
+set x1 $bias_start
 pin VBIAS m2 $x1 [expr {$bias_y - 0.16}] [expr {$x1 + 0.3}] [expr {$bias_y + 0.16}]
-set en_top [dict get $replica_gate_tracks EN]
 pin EN m3 [expr {$riser_en - 0.17}] [expr {$en_top - 0.6}] [expr {$riser_en + 0.17}] [expr {$en_top - 0.3}]
 lassign $side_n_outer x1 y1 x2 y2
 pin VDD m1 $x1 [expr {$y2 - $ring_width}] [expr {$x1 + 1.0}] $y2

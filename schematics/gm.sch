@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 320 30 0 1 {name=p30 lab=TG_B}
 C {devices/lab_pin.sym} 320 0 0 1 {name=p31 lab=VDD}
 T {degeneration resistor} 700 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 800 -250 0 0 {name=R1
-L=52.66
+L=51.965
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 800 -280 0 1 {name=p32 lab=SA}
 C {devices/lab_pin.sym} 800 -220 0 1 {name=p33 lab=N1}
 C {devices/lab_pin.sym} 780 -250 0 0 {name=p34 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 800 -160 0 0 {name=R2
-L=52.66
+L=51.965
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 800 -190 0 1 {name=p35 lab=N1}
 C {devices/lab_pin.sym} 800 -130 0 1 {name=p36 lab=N2}
 C {devices/lab_pin.sym} 780 -160 0 0 {name=p37 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 800 -70 0 0 {name=R3
-L=52.66
+L=51.965
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 800 -100 0 1 {name=p38 lab=N2}
 C {devices/lab_pin.sym} 800 -40 0 1 {name=p39 lab=N3}
 C {devices/lab_pin.sym} 780 -70 0 0 {name=p40 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 800 20 0 0 {name=R4
-L=52.66
+L=51.965
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 800 -10 0 1 {name=p41 lab=N3}
 C {devices/lab_pin.sym} 800 50 0 1 {name=p42 lab=N4}
 C {devices/lab_pin.sym} 780 20 0 0 {name=p43 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 800 110 0 0 {name=R5
-L=52.66
+L=51.965
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 800 80 0 1 {name=p44 lab=N4}
 C {devices/lab_pin.sym} 800 140 0 1 {name=p45 lab=N5}
 C {devices/lab_pin.sym} 780 110 0 0 {name=p46 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 800 200 0 0 {name=R6
-L=52.66
+L=51.965
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 800 170 0 1 {name=p47 lab=N5}
 C {devices/lab_pin.sym} 800 230 0 1 {name=p48 lab=N6}
 C {devices/lab_pin.sym} 780 200 0 0 {name=p49 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 800 290 0 0 {name=R7
-L=52.66
+L=51.965
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}

@@ -6,9 +6,9 @@ The ring cell `ring` is one of the channel's two ring oscillators. It contains f
 
 TAIL_GATE drives the tail device of every stage (two units of W = 2 um, L = 8 um) and the replica's mirror device MMR. When you drive TAIL_GATE from a diode-connected unit carrying ISS/2, each stage's tail carries ISS and MMR feeds the replica MREP. MREP is diode-connected and has half the load's W/L, so at ISS/2 it has the load's current density and VBIAS follows the tail current.
 
-MREP and MMR are series-parallel arrays of unit devices. MREP is three levels of three pfet_w1_l16 units in parallel, so its W/L stays 1/16. MMR is four levels of four tail units (nfet_w2_l8) in parallel, so its W/L is that of one tail unit. The internal nets between the levels are Q1 and Q2 in MREP and R1 to R3 in MMR. Both devices set the replica feed, which moves the frequency more than any other current in the ring (Design review of the channel plan, finding DR-18), and their mismatch falls as their gate area grows. The arrays have 9 and 16 times the gate area of one unit.
+MREP and MMR are each four devices in series. MREP is four pfet_w4_l16 fingers (W = 4 um, L = 16 um), so its W/L stays 1/16. MMR is four nfet_w8_l8 fingers (W = 8 um, L = 8 um), each as wide as four tail units, so its W/L is that of one tail unit. The internal nets between the levels are Q1 to Q3 in MREP and R1 to R3 in MMR. Both devices set the replica feed, which moves the frequency more than any other current in the ring (Design review of the channel plan, finding DR-18), and their mismatch falls as their gate area grows. Each has 256 um2 of gate, 16 times the gate area of one pfet_w1_l16 unit or one tail unit.
 
-Note that the levels above the lowest do not act exactly like one device of the same W/L, because their sources sit above the bulk. A one-off operating-point run (a standalone deck with the kit's models, not kept) put the 4 x 4 MMR with its drain at 1.3 V under a gate fed 1 uA by one tail unit. It carried 0.864 uA at tt, 0.847 uA at ss_cold and 0.875 uA at ff_hot, against 1.00 uA for one unit. In the same run the 3 x 3 MREP needed a VBIAS 15 to 22 mV lower than one pfet_w1_l16 unit to carry 1 uA. The replica therefore carries less than ISS/2, which holds VBIAS higher and the swing larger than a single-unit replica would.
+Note that the levels above the lowest do not act exactly like one device of the same W/L, because their sources sit above the bulk. A one-off operating-point run (a standalone deck with the kit's models, not committed) put MMR with its drain at 1.3 V under a gate fed 1 uA by one tail unit. It carried 0.952 uA at tt, 0.979 uA at ss_cold and 0.928 uA at ff_hot, against 1.00 uA for one unit. In the same run MREP needed a VBIAS 61 mV (tt), 58 mV (ss_cold) and 70 mV (ff_hot) lower than one pfet_w1_l16 unit to carry 1 uA. The replica therefore carries slightly less than ISS/2, and at a given current it sets VBIAS lower than a single unit would, which makes the loads stronger and the swing smaller.
 
 Series NMOS switches connect each stage's tail source (T1 to T4) to VSS, and they close when EN is high. MMR has no switch, so the replica current flows whatever the level of EN. The inverter MINP and MINN makes ENB from EN. ENB drives a pull-down on the N output of every stage. A matching NMOS on every P output has its gate at VSS and never turns on, so both outputs of a stage carry the same junction and overlap capacitance.
 
@@ -38,12 +38,12 @@ Every transistor is a 5 V device. The sizes come from the ring's schematic.
 |---|---|---|---|---|---|
 | x1 to x4 | stage | | | see the delay stage notes | delay stages 1 to 4 |
 | MS1 to MS4 | nfet_g5v0d10v5 | 2/0.5 | 1 | Tk EN VSS VSS | enable switch in stage k's tail source |
-| MMR1 | nfet_g5v0d10v5 | 2/8 | 4 | VBIAS TAIL_GATE R1 VSS | replica's mirror device, top level |
-| MMR2, MMR3 | nfet_g5v0d10v5 | 2/8 | 4 each | R1 TAIL_GATE R2 VSS, R2 TAIL_GATE R3 VSS | replica's mirror device, middle levels |
-| MMR4 | nfet_g5v0d10v5 | 2/8 | 4 | R3 TAIL_GATE VSS VSS | replica's mirror device, bottom level |
-| MREP1 | pfet_g5v0d10v5 | 1/16 | 3 | VBIAS VBIAS Q1 VDD | replica, level at VBIAS |
-| MREP2 | pfet_g5v0d10v5 | 1/16 | 3 | Q1 VBIAS Q2 VDD | replica, middle level |
-| MREP3 | pfet_g5v0d10v5 | 1/16 | 3 | Q2 VBIAS VDD VDD | replica, level at VDD |
+| MMR1 | nfet_g5v0d10v5 | 8/8 | 1 | VBIAS TAIL_GATE R1 VSS | replica's mirror device, top level |
+| MMR2, MMR3 | nfet_g5v0d10v5 | 8/8 | 1 each | R1 TAIL_GATE R2 VSS, R2 TAIL_GATE R3 VSS | replica's mirror device, middle levels |
+| MMR4 | nfet_g5v0d10v5 | 8/8 | 1 | R3 TAIL_GATE VSS VSS | replica's mirror device, bottom level |
+| MREP1 | pfet_g5v0d10v5 | 4/16 | 1 | VBIAS VBIAS Q1 VDD | replica, level at VBIAS |
+| MREP2, MREP3 | pfet_g5v0d10v5 | 4/16 | 1 each | Q1 VBIAS Q2 VDD, Q2 VBIAS Q3 VDD | replica, middle levels |
+| MREP4 | pfet_g5v0d10v5 | 4/16 | 1 | Q3 VBIAS VDD VDD | replica, level at VDD |
 | MPD1 to MPD4 | nfet_g5v0d10v5 | 1/0.5 | 1 | SkN ENB VSS VSS | pull-down on stage k's N output (OUTN for stage 4) |
 | MBL1 to MBL4 | nfet_g5v0d10v5 | 1/0.5 | 1 | SkP VSS VSS VSS | balance device on stage k's P output (OUTP for stage 4), always off |
 | MINP | pfet_g5v0d10v5 | 1/0.5 | 1 | ENB EN VDD VDD | enable inverter |
@@ -53,11 +53,11 @@ Every transistor is a 5 V device. The sizes come from the ring's schematic.
 
 While EN is low, no tail current flows, but the replica keeps its current and VBIAS stays at its operating point. The loads therefore hold every P output at VDD, and the pull-downs hold every N output at VSS, so each stage holds the whole supply as its differential voltage. Stages 2 to 4 sit in the state that their inputs ask for. Stage 1 receives the crossed feedback, so when EN rises it is the one stage whose inputs disagree with its outputs. It flips first and the transition travels around the ring. The start does not wait for noise or for a numerical imbalance, because no stage sits at its balanced point.
 
-Every stage is pulled low, not only stage 1, because of the second-review study of the disabled state (Review cases from the second reading of the plan, Case 2). With only stage 1's N output pulled low, stage 1 held only 0.2 to 3 uV of differential voltage while EN was low. The replica stays on because the same study found that VBIAS otherwise rises towards VDD while EN is low, and that its fall after EN took most of the start time. Keeping the replica on brought the study's start from 0.59 to 0.65 us down to 0.39 to 0.42 us. The extracted ring starts 0.37 us after EN at every corner (see the results below).
+Every stage is pulled low, not only stage 1, because of the second-review study of the disabled state (Review cases from the second reading of the plan, Case 2). With only stage 1's N output pulled low, stage 1 held only 0.2 to 3 uV of differential voltage while EN was low. The replica stays on because the same study found that VBIAS otherwise rises towards VDD while EN is low, and that its fall after EN took most of the start time. Keeping the replica on brought the study's start from 0.59 to 0.65 us down to 0.39 to 0.42 us. The extracted ring starts 0.30 to 0.34 us after EN (see the results below).
 
-Keeping VBIAS at its operating point also keeps every N-side load on, and each one carries its load current into its pull-down. The disabled ring therefore draws 7.9 to 8.2 uA, nearly the 8.6 to 8.8 uA that it draws while running (idd_pre_ua and idd_ua in the results below).
+Keeping VBIAS at its operating point also keeps every N-side load on, and each one carries its load current into its pull-down. The disabled ring therefore draws 9.3 to 9.8 uA, more than the 8.8 uA that it draws while running (idd_pre_ua and idd_ua in the results below).
 
-When EN rises, VBIAS dips by 24 to 26 mV, lowest 0.2 to 0.3 us after EN, and it is back within 1 mV of its final value 1.1 to 1.5 us after EN. The frequency follows it, so a count that starts soon after EN reads slightly high (see the testbench section).
+When EN rises, VBIAS dips by 16 to 18 mV, lowest 0.16 to 0.26 us after EN, and its mean over one period is back within 1 mV of its final value 1.3 to 1.8 us after EN. These figures were read from the ring.txt of the extracted runs in the results below by a one-off script that is not committed. The frequency follows it, so a count that starts soon after EN reads slightly high (see the testbench section).
 
 In the channel, the bias chain that drives TAIL_GATE keeps running while EN is low, so TAIL_GATE does not have to recharge when the ring starts. The testbench's reference keeps running in the same way.
 
@@ -67,40 +67,46 @@ Each switch is in series with a tail device and takes part of its drain-source v
 
 | figure | value |
 |---|---|
-| switch drop, mean of v(T1) | 2.20 mV |
-| least tail V_DS, v(x1.cs) - v(T1) | 1.262 V |
+| switch drop, mean of v(T1) | 2.19 mV |
+| least tail V_DS, v(x1.cs) - v(T1) | 1.321 V |
 | tail saturation voltage | 0.194 V |
-| tail headroom | 1.067 V |
-| drop as a share of the headroom | 0.21% |
+| tail headroom | 1.127 V |
+| drop as a share of the headroom | 0.19% |
 
-These figures come from `signoff sim signoff/channel.toml ring --corner ss_cold` (figures switch_drop_v, tail_vds_min_v, tail_vdsat_v, tail_headroom_v and switch_share_pct). The saturation voltage is the model's vdsat of a copy of the tail device inside the testbench (two fingers of W = 2 um, L = 8 um). The copy's gate is fed 1 uA by its own diode-connected unit, its source is at VSS and its drain at 1.2 V. Its V_GS is therefore higher than the real tail's by the switch drop, which makes its vdsat read slightly high and the headroom slightly low. A one-off schematic run at ss_cold on the ring before its replica became an array, from an edited deck that is not kept, also saved stage 1's own tail device. It read 0.1923 V, against 0.1942 V for the copy at the same gate voltage. The tail devices and their gate drive are the same in this ring.
+These figures come from `signoff sim signoff/channel.toml ring --corner ss_cold` (figures switch_drop_v, tail_vds_min_v, tail_vdsat_v, tail_headroom_v and switch_share_pct). The saturation voltage is the model's vdsat of a copy of the tail device inside the testbench (two fingers of W = 2 um, L = 8 um). The copy's gate is fed 1 uA by its own diode-connected unit, its source is at VSS and its drain at 1.2 V. Its V_GS is therefore higher than the real tail's by the switch drop, which makes its vdsat read slightly high and the headroom slightly low. A one-off schematic run at ss_cold on an earlier version of the ring with a single-unit replica, from an edited deck that is not kept, also saved stage 1's own tail device. It read 0.1923 V, against 0.1942 V for the copy at the same gate voltage. The tail devices and their gate drive are the same in this ring.
 
 ## Layout
 
-The ring is built by `blocks/ring.tcl` from the signed-off stage and the leaf cells, with the `strand_tile` package. `make layouts` writes `build/mag/ring.mag` and `build/gds/ring.gds`. The cell is 267.0 um wide and 38.5 um tall, and the sign-off run gives its area as 10355 um2.
+The ring is built by `blocks/ring.tcl` from the signed-off stage and the leaf cells, with the `strand_tile` package. `make layouts` writes `build/mag/ring.mag` and `build/gds/ring.gds`. The cell is 215.0 um wide and 38.5 um tall, and the sign-off run gives its area as 8341 um2.
 
 | region | contents |
 |---|---|
 | stage row | stages 1 to 4 from left to right, their bounding boxes abutting, so the n-wells of the loads merge |
-| side column, left of stage 1 | an n+ ring with MREP's three rows and MINP, and below it a p+ ring with MMR's two rows and MINN |
+| side column, left of stage 1 | a p+ ring with MMR's two rows, level with the strip's bottom, and above it an n+ ring with MREP's two rows and MINP |
 | lane between the side column and stage 1 | the EN and ENB risers, 2 um wide |
-| strip below the stages | one p+ ring with MSk, MBLk and MPDk placed under stage k |
+| strip below the stages | one p+ ring with MINN at its left end and MSk, MBLk and MPDk placed under stage k |
 
-The rows of the side column are the following, from the top. Each row has a dummy of its unit at each end, and the units of one level sit side by side.
+The rows of the side column are the following, from the top. D is a dummy, nfet_w8_l8_dummy in the mirror rows and pfet_w4_l4_dummy in the replica rows. Every row has its gate pads at the top and its source and drain pads at the bottom.
 
-| row | units | channel that its gates face | channel that its sources and drains face |
+| row | units, left to right | pads, left to right | gates |
 |---|---|---|---|
-| replica, upper | D, 3 x MREP1, D | VBIAS, at the height of the stages' VBIAS track | Q2, Q1, VBIAS, shared with the middle row |
-| replica, middle (flipped) | D, 3 x MREP2, D | EN and VBIAS, shared with the lower row | the shared channel above |
-| replica, lower | D, 3 x MREP3, D, MINP | the shared channel above | VDD, Q2, ENB |
-| mirror, upper (flipped) | D, 4 x MMR2, 4 x MMR1, D | EN and TAIL_GATE, at the height of the stages' TAIL_GATE track, shared with the lower row | R2, R1, VBIAS |
-| mirror, lower | D, 4 x MMR3, 4 x MMR4, D, MINN | the shared channel above | VSS, R3, R2, ENB |
+| replica, upper | D, MREP2, MREP1, D | Q2, Q1, Q1, VBIAS | on the VBIAS track, at the height of the stages' VBIAS track |
+| replica, lower | D, MREP3, MREP4, D | Q2, Q3, Q3, VDD | strapped over the upper row to the VBIAS track |
+| MINP, below the lower row's right dummy | MINP | VDD, ENB | EN |
+| mirror, upper | D, MMR2, MMR1, D | R2, R1, R1, VBIAS | strapped to the lower row's gates, crossed by the TAIL_GATE track |
+| mirror, lower | D, MMR3, MMR4, D | R2, R3, R3, VSS | strapped over the upper row to the TAIL_GATE track |
 
-VBIAS and TAIL_GATE are therefore straight metal2 lines from the side column through all four stages. A net that appears in two channels is joined on metal3. Q2 and VBIAS run on risers right of the replica's rows, and VBIAS continues down to MMR1's drain track. R2 runs on a riser over the left dummies of the mirror's rows. The EN and ENB risers in the lane join the side column's tracks to the strip's gate tracks. The dummies of the two upper replica rows and of the upper mirror row face channels without a supply track. Each is tied to its guard ring by a metal1 strap at the row end, which saves a track in those channels and lets the side column fit within the height of the stages and the strip.
+The rows of one device are stacked without a channel of tracks between them. The gate pads of each column of fingers are joined by a metal1 strap over the upper finger, which carries no other metal1 between its pads, and the strap takes a via onto the TAIL_GATE or VBIAS track. The upper mirror row sits 9.01 um above the lower one, the least pitch that keeps the 0.21 um poly spacing between the two rows, so its source and drain pads lie beside the lower row's gate pads. The replica's rows keep the lower row's gate pads below the upper row's poly.
+
+Neighbouring pads of one net (Q1, Q3, R1 and R3) are joined by a short metal1 jumper. Q2 and R2 join the left pads of the two rows with a metal1 strap over the lower finger. MREP1's drain runs up its own column to the VBIAS track, and MMR1's drain reaches the same track on a metal3 riser. VSS and VDD reach the lower rows' right-hand fingers through the right dummy's bar, and each dummy is tied to its guard ring by a metal1 strap at the row end. MINP's source is strapped to the n+ ring, and its gate and drain run on metal2 jogs to the EN and ENB risers in the lane.
+
+VBIAS and TAIL_GATE are therefore straight metal2 lines from the side column through all four stages. Each has its pin at the left end of its track, over the first finger's gate strap, and no other metal2 lies between that pin and the cell's left edge. The channel's TAIL_GATE wire runs along the track's height from the left edge to the pin.
+
+The replica's dummies are shorter than its fingers. Dummies of the replica's own length (pfet_w4_l16_dummy) would make each replica row 69.6 um wide instead of 45.6 um, and the cell 24 um wider. The end finger faces a dummy's poly at the same 1.4 um spacing as it faces its neighbour's poly. The replica rows set the column's inner width of 46 um, and the mirror rows leave 8.2 um free at their right.
 
 The lane is as wide as the gap between the p+ ring and the n+ ring inside the stage, because the side column's n-well faces stage 1's p+ ring across it. Two HV n-wells must be 2 um apart unless they merge (nwell.8), so the lane is filled with n-well beside the stages' n-well. Metal1 bridges across the lane join the side column's rings to the stages' rings.
 
-Each device in the strip has its drain 1 um left of a metal3 drop from its stage: the tail source (from the TAIL_SOURCE track), the P output and the N output (continuing the stage's output risers downwards). MBLk and MPDk have the same size and the same drop length, so both outputs of a stage see the same added capacitance. The ports S1P to S3N lie on the P and N drops of stages 1 to 3.
+MINN sits at the strip's left end, below stage 1, with its gate on the strip's EN track and its drain on a metal2 jog to the ENB riser. Each other device in the strip has its drain 1 um left of a metal3 drop from its stage: the tail source (from the TAIL_SOURCE track), the P output and the N output (continuing the stage's output risers downwards). MBLk and MPDk have the same size and the same drop length, so both outputs of a stage see the same added capacitance. The ports S1P to S3N lie on the P and N drops of stages 1 to 3.
 
 The links between neighbouring stages are metal4 wires in the 2 um gap between each stage's p+ and n+ rings. The N and P wires of one link lie side by side. The crossed feedback from stage 4 to stage 1 runs 130 to 140 um on metal4 above the load rows, away from the links, and stage 4's risers are extended up to it. Metal1 bridges join neighbouring guard rings. Between neighbouring p+ rings, and between the strip and the stages, the gap is also filled with p+ diffusion, because Magic grows the thick-oxide marker (HVI) 0.185 um from each cell's diffusion and the two markers would otherwise leave a gap under the 0.7 um that rule hvi.2a allows.
 
@@ -108,18 +114,18 @@ The wiring capacitance of each stage output, summed over every piece of each nod
 
 | node | capacitance (fF) | largest parts |
 |---|---|---|
-| S1P to S3P | 16.3 | 8.0 to 8.1 to VSS, 2.4 to the same stage's N output |
-| S1N to S3N | 17.5 | 9.8 to VSS, 2.4 to the P output, 1.9 to the stage's common source |
+| S1P to S3P | 16.2 to 16.3 | 8.0 to VSS, 2.4 to the same stage's N output |
+| S1N to S3N | 17.4 to 17.5 | 9.8 to VSS, 2.4 to the P output, 1.9 to the stage's common source |
 | OUTP | 25.4 | 9.9 to VSS, 6.2 to OUTN, 3.8 to VDD |
-| OUTN | 29.7 | 10.8 to VSS, 6.2 to OUTP, 5.2 to VDD |
+| OUTN | 29.7 | 10.7 to VSS, 6.2 to OUTP, 5.1 to VDD |
 
 No node couples more than 1.4 fF to an output of another stage. The added wiring is why the extracted ring runs 20% slower than its schematic.
 
-The extraction holds 3707 resistors of wiring, mostly along the guard rings, whose pieces carry contacts on every fourth piece. With the KLU solver, which the configuration sets in [spice], one corner of the extracted ring bench took 22 to 24 s of one core here.
+The extracted netlist holds 86 transistors, dummies included, and 2511 resistors of wiring, mostly along the guard rings, whose pieces carry contacts on every sixteenth piece and the last. With the KLU solver, which the configuration sets in [spice], the ngspice run of one corner of the extracted ring bench took 13 to 16 s of one core here.
 
 ## Sign-off
 
-The ring was taken through sign-off alone, with a configuration that includes the specification and lists only the stage and the ring with the project's [library] and [spice] settings. `signoff run` on it with `--only drc,lvs,pex` passes DRC (the kit's KLayout deck and Magic's full rules), LVS (41 devices and 13 ports) and RC extraction for both cells, and gives the ring's area as 10355 um2.
+The ring was taken through sign-off alone, with a configuration that includes the specification and lists only the stage and the ring with the project's [library] and [spice] settings. `signoff run` on it with `--only drc,lvs,pex` passes DRC (the kit's KLayout deck and Magic's full rules), LVS (42 devices and 13 ports) and RC extraction for both cells, and gives the ring's area as 8341 um2.
 
 ## Testbench
 
@@ -152,7 +158,7 @@ Because the replica carries less than ISS/2 (see the circuit section), iss_ua re
 
 A qualified crossing is a rise of the stage's differential voltage above +0.25 V after it has been below -0.25 V, timed at the zero crossing just before the rise. It comes from the shared detector's qualified_crossings. A stage that never crosses reads the simulated time after EN, and never less than 4 us. A ring without enough qualified crossings reads f_mhz = 0 and swing_v = 0, and its means are then taken over the last 1 us of the run. A missing or garbled `ring.txt`, or one in which EN never rises, stops the script with an error and a non-zero exit.
 
-The counts of 3 settling and 7 measured periods are those that the plan gives the centre and tuning benches (Design review of the channel plan, finding DR-16). The slowest corner is ff_hot, where the extracted ring makes 22 qualified crossings on OUTP - OUTN in the run and the count needs 11, which end 2.3 us after EN. A ring at 4 MHz, the bottom of the centre-frequency row, would end its count about 2.9 us after EN and would still fit. On the same ff_hot run, 3 and 7 periods read 5.17997 MHz, 5 and 10 periods 5.17081 MHz and 10 and 10 periods 5.16802 MHz. The short count reads 0.23% above the late one, because the frequency is still following VBIAS back after its dip at EN (see the enable section). These come from `python3 benches/frequency.py build/signoff/channel.sim.ring/spec/ring/ff_hot/ring.txt --floor 0.5 --pcol 7 --ncol 8` with `--settle 3 --periods 7`, `--settle 5 --periods 10`, `--settle 10 --periods 10` and `--settle 3 --periods 30` (which reports the 22 crossings found), after `signoff sim signoff/channel.toml ring --corner ff_hot`.
+The counts of 3 settling and 7 measured periods are those that the plan gives the centre and tuning benches (Design review of the channel plan, finding DR-16). The slowest corner is ff_hot, where the extracted ring makes 24 qualified crossings on OUTP - OUTN in the run and the count needs 11, which end 2.1 us after EN. A ring at 4 MHz, the bottom of the centre-frequency row, would end its count about 2.9 us after EN and would still fit. On the same ff_hot run, 3 and 7 periods read 5.64182 MHz, 5 and 10 periods 5.63292 MHz and 10 and 10 periods 5.62903 MHz. The short count reads 0.23% above the late one, because the frequency is still following VBIAS back after its dip at EN (see the enable section). These come from `python3 benches/frequency.py build/signoff/channel.sim.ring/spec/ring/ff_hot/ring.txt --floor 0.5 --pcol 7 --ncol 8` with `--settle 3 --periods 7`, `--settle 5 --periods 10`, `--settle 10 --periods 10` and `--settle 3 --periods 30` (which reports the 24 crossings found), after `signoff sim signoff/channel.toml ring --corner ff_hot`.
 
 `tests/test_ring_bench.py` runs the post script on waveforms that the test makes itself, and then runs the extracted ring at the three corners. It requires that the ring oscillates, that every d_pre is at least 0.5 V, that t_start_us is at most 2 us (the specification's startup row) and that at least 4 us are simulated after EN.
 
@@ -162,24 +168,24 @@ The extracted columns come from `signoff sim signoff/channel.toml ring --corner 
 
 | figure | tt, extracted | ss_cold, extracted | ff_hot, extracted | tt, schematic | ss_cold, schematic | ff_hot, schematic |
 |---|---|---|---|---|---|---|
-| f_mhz | 5.627 | 6.392 | 5.180 | 7.073 | 7.967 | 6.545 |
-| swing_v | 1.035 | 0.898 | 1.136 | 1.142 | 0.985 | 1.257 |
-| vbias_v | 1.351 | 1.039 | 1.689 | 1.350 | 1.038 | 1.688 |
-| idd_ua | 8.71 | 8.64 | 8.76 | 8.76 | 8.71 | 8.81 |
-| iss_ua | 1.935 | 1.920 | 1.946 | 1.947 | 1.935 | 1.957 |
-| vsw_v | 0.663 | 0.583 | 0.719 | 0.689 | 0.612 | 0.748 |
-| switch_drop_v | 0.00244 | 0.00220 | 0.00261 | 0.00214 | 0.00191 | 0.00231 |
-| tail_vds_min_v | 1.543 | 1.262 | 1.830 | 1.498 | 1.216 | 1.786 |
+| f_mhz | 6.278 | 7.452 | 5.642 | 7.858 | 9.277 | 7.096 |
+| swing_v | 0.879 | 0.722 | 0.996 | 0.954 | 0.779 | 1.086 |
+| vbias_v | 1.255 | 0.926 | 1.607 | 1.253 | 0.923 | 1.604 |
+| idd_ua | 8.79 | 8.77 | 8.81 | 8.85 | 8.84 | 8.86 |
+| iss_ua | 1.954 | 1.949 | 1.958 | 1.967 | 1.965 | 1.969 |
+| vsw_v | 0.549 | 0.455 | 0.617 | 0.571 | 0.482 | 0.640 |
+| switch_drop_v | 0.00243 | 0.00219 | 0.00260 | 0.00215 | 0.00191 | 0.00232 |
+| tail_vds_min_v | 1.593 | 1.321 | 1.873 | 1.559 | 1.292 | 1.838 |
 | tail_vdsat_v | 0.237 | 0.194 | 0.271 | 0.237 | 0.194 | 0.271 |
-| tail_headroom_v | 1.306 | 1.067 | 1.559 | 1.261 | 1.022 | 1.515 |
-| switch_share_pct | 0.19 | 0.21 | 0.17 | 0.17 | 0.19 | 0.15 |
-| vbias_pre_v | 1.352 | 1.040 | 1.691 | 1.352 | 1.040 | 1.690 |
-| idd_pre_ua | 8.10 | 7.91 | 8.23 | 8.11 | 7.93 | 8.24 |
-| d1_pre_v to d4_pre_v | 3.295 | 2.996 | 3.595 | 3.296 | 2.997 | 3.596 |
-| t_start_s1_us | 0.268 | 0.269 | 0.269 | 0.201 | 0.203 | 0.201 |
-| t_start_s2_us | 0.294 | 0.296 | 0.295 | 0.222 | 0.226 | 0.221 |
-| t_start_s3_us | 0.313 | 0.312 | 0.316 | 0.238 | 0.240 | 0.240 |
-| t_start_s4_us | 0.367 | 0.367 | 0.370 | 0.278 | 0.280 | 0.279 |
-| t_start_us | 0.367 | 0.367 | 0.370 | 0.278 | 0.280 | 0.279 |
+| tail_headroom_v | 1.356 | 1.127 | 1.602 | 1.323 | 1.098 | 1.567 |
+| switch_share_pct | 0.18 | 0.19 | 0.16 | 0.16 | 0.17 | 0.15 |
+| vbias_pre_v | 1.258 | 0.927 | 1.609 | 1.256 | 0.926 | 1.608 |
+| idd_pre_ua | 9.48 | 9.84 | 9.29 | 9.53 | 9.89 | 9.33 |
+| d1_pre_v to d4_pre_v | 3.294 | 2.995 | 3.594 | 3.295 | 2.996 | 3.595 |
+| t_start_s1_us | 0.243 | 0.234 | 0.255 | 0.183 | 0.170 | 0.192 |
+| t_start_s2_us | 0.262 | 0.251 | 0.276 | 0.199 | 0.184 | 0.209 |
+| t_start_s3_us | 0.280 | 0.265 | 0.297 | 0.214 | 0.196 | 0.226 |
+| t_start_s4_us | 0.321 | 0.297 | 0.340 | 0.245 | 0.224 | 0.258 |
+| t_start_us | 0.321 | 0.297 | 0.340 | 0.245 | 0.224 | 0.258 |
 
-Every corner starts within 0.37 us of EN, against the 2 us startup row, and every stage holds the whole supply before EN rises. VBIAS before EN lies within 2 mV of its running mean. The extracted ring runs 20% slower than its schematic at tt (see the layout section for the wiring), and the lowest frequency, 5.18 MHz at ff_hot, is inside the 4 to 16 MHz centre-frequency row. The smallest swing, 0.90 V at ss_cold, is 1.8 times the floor. The ring draws about 8.7 uA while it runs and about 8.1 uA while it is disabled.
+Every corner starts within 0.34 us of EN, against the 2 us startup row, and every stage holds the whole supply before EN rises. VBIAS before EN lies within 2.5 mV of its running mean. The extracted ring runs 20% slower than its schematic at every corner (see the layout section for the wiring), and the lowest frequency, 5.64 MHz at ff_hot, is inside the 4 to 16 MHz centre-frequency row. The smallest swing, 0.72 V at ss_cold, is 1.4 times the floor. The ring draws about 8.8 uA while it runs and 9.3 to 9.8 uA while it is disabled.
