@@ -109,6 +109,11 @@ load channel -force
 
 set ring_width $strand_tile::ring_width
 set clearance 1.5
+
+# Ring A sits this much higher in its p+ ring, so that no piece of one
+# ring's side column comes within the extraction's 8 um coupling reach of
+# the other's
+set separation 5.0
 set lane 6.0
 set gap 1.5
 
@@ -141,11 +146,11 @@ set ring_b_guard [guard_ring p [expr {$enclosure_left + $ring_width}] $ring_widt
     [expr {$enclosure_left + $ring_width + $inner_width}] [expr {$ring_width + $inner_height}]]
 lassign [dict get $ring_b_guard inner] - - - ring_b_inner_top
 set ring_a_guard [guard_ring p [expr {$enclosure_left + $ring_width}] [expr {$ring_b_inner_top + $ring_width}] \
-    [expr {$enclosure_left + $ring_width + $inner_width}] [expr {$ring_b_inner_top + $ring_width + $inner_height}]]
+    [expr {$enclosure_left + $ring_width + $inner_width}] [expr {$ring_b_inner_top + $ring_width + $inner_height + $separation}]]
 set placements [dict create]
-foreach name {a b} guard [list $ring_a_guard $ring_b_guard] {
+foreach name {a b} guard [list $ring_a_guard $ring_b_guard] extra [list $separation 0] {
     lassign [dict get $guard inner] llx lly
-    dict set placements $name [put ring 0 [expr {$llx + $clearance}] [expr {$lly + $clearance}]]
+    dict set placements $name [put ring 0 [expr {$llx + $clearance}] [expr {$lly + $clearance + $extra}]]
 }
 set ring_a [dict get $placements a]
 set ring_b [dict get $placements b]
@@ -155,9 +160,33 @@ set ring_b [dict get $placements b]
 set lane_left $gm_width
 set x_vdd [expr {$lane_left + 0.8}]
 set x_en [expr {$lane_left + 1.9}]
-set x_tg_a [expr {$lane_left + 3.0}]
-set x_tg_b [expr {$lane_left + 4.1}]
 set x_vss [expr {$lane_left + 5.2}]
+
+# Order the tail-gate risers so that neither jog crosses the other riser
+#
+# A jog runs from the transconductor's edge to its own riser, so it passes
+# only the riser nearer the edge. The nearer riser goes to the net whose
+# jog would otherwise cross the other's span.
+proc span {net} {
+    global gm ring_a ring_b
+    set placement [expr {$net eq "A" ? $ring_a : $ring_b}]
+    set from [centre [mapped $gm TG_$net] y]
+    set to [centre [mapped $placement TAIL_GATE] y]
+    return [list $from [expr {min($from, $to) - 0.5}] [expr {max($from, $to) + 0.5}]]
+}
+lassign [span A] a_from a_low a_high
+lassign [span B] b_from b_low b_high
+set near [expr {$lane_left + 3.0}]
+set far [expr {$lane_left + 4.1}]
+if {$b_from < $a_low || $b_from > $a_high} {
+    set x_tg_a $near
+    set x_tg_b $far
+} elseif {$a_from < $b_low || $a_from > $b_high} {
+    set x_tg_a $far
+    set x_tg_b $near
+} else {
+    error "the tail-gate jogs cross each other's riser in either order"
+}
 
 # Draw a metal2 jog from x1 to x2 at y, with a via2 at the lane end
 proc jog {y x1 x2 lane_x} {

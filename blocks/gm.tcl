@@ -11,16 +11,40 @@ set build [start_block $root]
 file delete -force [file join $build mag gm.mag] [file join $build gds gm.gds]
 load gm -force
 
-# Devices of each unit, as {source drain gate}
-set devices {
-    MTA1 {VDD TA1 PBIAS}  MTB1 {VDD TB1 PBIAS}
-    MTA2 {TA1 SA PBIAS}   MTB2 {TB1 SB PBIAS}
-    MINA {SA TG_A INN}    MINB {SB TG_B INP}
-    MDA1 {DA1 TG_A TG_A}  MDB1 {DB1 TG_B TG_B}
-    MDA2 {DA2 DA1 TG_A}   MDB2 {DB2 DB1 TG_B}
-    MDA3 {DA3 DA2 TG_A}   MDB3 {DB3 DB2 TG_B}
-    MDA4 {VSS DA3 TG_A}   MDB4 {VSS DB3 TG_B}
-}
+# Rows of each region, from the bottom up
+#
+# A unit is {device cell left right gate}, naming the nets of its left
+# pad, right pad and gate. The two PMOS rows have their pads below and
+# their gates above. The two NMOS rows face each other with their gates,
+# so that the lower one has its pads below and the upper one above.
+#
+# Every row holds its A units at both ends and its B units in the
+# middle, and each unit stands on a unit of the same device and nets in
+# the row below, so that stacked pads join with one strap. TG_A is the
+# drain of the outer pair units and the gate of the outer diodes, TG_B
+# that of the middle ones, and dummies part the A and B diodes.
+set pmos_dummy {dummy pfet_w16_l4_dummy VDD VDD VDD}
+set nmos_dummy {dummy nfet_w8_l8_dummy VSS VSS VSS}
+set rows [dict create \
+    nmos_low [list $nmos_dummy \
+        {MDA2 nfet_w8_l8 DA2 DA1 TG_A} $nmos_dummy \
+        {MDB3 nfet_w8_l8 DB2 DB3 TG_B} {MDB4 nfet_w8_l8 DB3 VSS TG_B} $nmos_dummy \
+        {MDA3 nfet_w8_l8 DA3 DA2 TG_A} $nmos_dummy] \
+    nmos_high [list $nmos_dummy \
+        {MDA1 nfet_w8_l8 TG_A DA1 TG_A} $nmos_dummy \
+        {MDB2 nfet_w8_l8 DB2 DB1 TG_B} {MDB1 nfet_w8_l8 DB1 TG_B TG_B} $nmos_dummy \
+        {MDA4 nfet_w8_l8 DA3 VSS TG_A} $nmos_dummy] \
+    pmos_low [list $pmos_dummy \
+        {MINA pfet_w16_l4 TG_A SA INN} {MTA1 pfet_w16_l8 VDD TA1 PBIAS} {MTB1 pfet_w16_l8 TB1 VDD PBIAS} \
+        {MINB pfet_w16_l4 SB TG_B INP} {MINB pfet_w16_l4 TG_B SB INP} \
+        {MTB1 pfet_w16_l8 VDD TB1 PBIAS} {MTA1 pfet_w16_l8 TA1 VDD PBIAS} {MINA pfet_w16_l4 SA TG_A INN} \
+        $pmos_dummy] \
+    pmos_high [list $pmos_dummy \
+        {MINA pfet_w16_l4 TG_A SA INN} {MTA2 pfet_w16_l8 SA TA1 PBIAS} {MTB2 pfet_w16_l8 TB1 SB PBIAS} \
+        {MINB pfet_w16_l4 SB TG_B INP} {MINB pfet_w16_l4 TG_B SB INP} \
+        {MTB2 pfet_w16_l8 SB TB1 PBIAS} {MTA2 pfet_w16_l8 TA1 SA PBIAS} {MINA pfet_w16_l4 SA TG_A INN} \
+        $pmos_dummy]]
+set flips {nmos_low 0 nmos_high 1 pmos_low 0 pmos_high 0}
 
 # Matched pairs, each the devices of its two sides
 set matched {
@@ -29,195 +53,80 @@ set matched {
     diode {{MDA1 MDA2 MDA3 MDA4} {MDB1 MDB2 MDB3 MDB4}}
 }
 
-# Rows of each region, from the bottom up
-#
-# A row is {name cell dummy pattern flips shift}. The pattern names the
-# device of each unit and is symmetric about the row's centre. flips gives
-# each device's orientation: 0 puts its source and drain pads below the
-# row and its gate pad above, 1 the other way round. shift moves the row
-# right of centre.
-#
-# TG_A and TG_B feed ring A and ring B, whose coupling must stay near zero,
-# so no channel carries both. The pair rows turn A and B units opposite
-# ways, so that each side of a row carries the drains of one device only,
-# and both rows give B's drains to the channel between them. The diode rows
-# hold one device each, in the order A B B A, and the channel between the
-# upper A and B rows carries no TG net. TG_A is collected on the right and
-# TG_B on the left.
-proc pattern {units a b} {
-    lmap unit $units {expr {$unit eq "A" ? $a : $b}}
-}
-set abba8 {A B B A A B B A}
-set baab8 {B A A B B A A B}
-set abba16 [concat $abba8 $abba8]
-set offset 0.475
-set pmos_rows [list \
-    p1 pfet_w4_l4 pfet_w4_l4_dummy [pattern $abba16 MINA MINB] {MINA 0 MINB 1 dummy 0} 0 \
-    p2 pfet_w4_l4 pfet_w4_l4_dummy [pattern $abba16 MINA MINB] {MINA 1 MINB 0 dummy 0} $offset \
-    t4 pfet_w4_l8 pfet_w4_l8_dummy [pattern $baab8 MTA2 MTB2] {* 0} 0 \
-    t3 pfet_w4_l8 pfet_w4_l8_dummy [pattern $abba8 MTA1 MTB1] {* 1} $offset \
-    t2 pfet_w4_l8 pfet_w4_l8_dummy [pattern $baab8 MTA1 MTB1] {* 0} 0 \
-    t1 pfet_w4_l8 pfet_w4_l8_dummy [pattern $abba8 MTA2 MTB2] {* 1} $offset]
-set nmos_rows [list \
-    a_low nfet_w2_l8 nfet_w2_l8_dummy {MDA2 MDA3 MDA3 MDA2 MDA2 MDA3 MDA3 MDA2} {* 1} 0 \
-    b_low nfet_w2_l8 nfet_w2_l8_dummy {MDB2 MDB3 MDB3 MDB2 MDB2 MDB3 MDB3 MDB2} {* 0} $offset \
-    b_high nfet_w2_l8 nfet_w2_l8_dummy {MDB4 MDB1 MDB1 MDB4 MDB4 MDB1 MDB1 MDB4} {* 1} 0 \
-    a_high nfet_w2_l8 nfet_w2_l8_dummy {MDA4 MDA1 MDA1 MDA4 MDA4 MDA1 MDA1 MDA4} {* 0} $offset]
-
-# Channels between the rows, from the bottom up
-#
-# In a channel shared by two rows, the lower row's nets take the lower
-# tracks and the upper row's nets the upper ones, so that straps from the
-# two rows do not overlap. Each TG track in the pair region has another
-# track between it and each pair row beside it, which shields it from the
-# other TG net's diffusion in that row.
-set pmos_channels {
-    p_bottom {TG_A SA INP}
-    p_pair {SB TG_B INN}
-    p_source {INP TG_A SA SB TA1 TB1}
-    p_bias_low {PBIAS}
-    p_middle {VDD TA1 TB1}
-    p_bias_high {PBIAS}
-    p_top {SA SB TA1 TB1}
-}
-set nmos_channels {
-    n_gate_a {TG_A}
-    n_chain {DA1 DA2 DA3 VSS DB3 DB2 DB1}
-    n_gate_b {TG_B}
-    n_drain {DB1 DB3 VSS DA3 DA1}
-    n_top {TG_A}
+# Return the length of a row
+proc row_length {row} {
+    global rows
+    row_width [lmap unit [dict get $rows $row] {lindex $unit 1}]
 }
 
-# The two channels between A and B diode rows get the same height, so that
-# the A and B rows share one centroid
-set channel_floor {n_drain 7}
-
-# Space between a ring's inside and its widest row, between a ring's
-# inside and its outer channels, and between the outer edges of rings.
-# Magic draws the thick-oxide marker 0.215 um beyond a p+ ring and over
-# the whole n-well of an n+ ring, 0.35 um beyond the ring. The markers
-# must stay 0.7 um apart (hvi.2a), so the rings are 1.3 um apart.
+# Spacing
+#
+# A pad reaches 0.65 um beyond its finger's diffusion and a gate pad
+# 1.03 um. The NMOS rows lie so that their gate pads coincide. The PMOS
+# rows leave room between them for an n-well tap, which keeps the inner
+# edges of both rows within 15 um of a tap (LU.3), with local
+# interconnect 0.17 um from the pads on either side. Magic draws the
+# thick-oxide marker 0.215 um beyond a p+ ring and 0.35 um beyond an
+# n+ ring's n-well, and the markers must stay 0.7 um apart (hvi.2a), so
+# the rings are 1.3 um apart.
 set margin 0.6
 set ring_gap 1.3
-set channel_margin 0.2
+set ring_width $strand_tile::ring_width
+set nwell_margin $strand_tile::nwell_margin
+set nmos_w [dict get [finger_geometry nfet_w8_l8] w]
+set pmos_w [dict get [finger_geometry pfet_w16_l8] w]
+set nmos_bottom_channel 1.4
+set nmos_row_pitch [expr {[tcl::mathop::+ {*}[dict get [finger_geometry nfet_w8_l8] pad_high]] - $nmos_w}]
+set pmos_bottom_channel 1.0
+set pmos_row_pitch 18.3
+set tap_offset 17.33
+set top_clearance 0.14
 
-# Return the units of a row, dummies included
-proc row_units {cell dummy pattern bulk_net} {
-    global devices
-    set units {}
-    foreach device $pattern {
-        lappend units [concat [list $cell] [dict get $devices $device]]
-    }
-    return [with_dummies $units [list $dummy $bulk_net $bulk_net $bulk_net]]
-}
-
-# Return the orientation of each unit of a row, dummies included
-proc row_flips {pattern flips} {
-    set result {}
-    foreach device [concat dummy $pattern dummy] {
-        if {[dict exists $flips $device]} {
-            lappend result [dict get $flips $device]
-        } else {
-            lappend result [dict get $flips *]
-        }
-    }
-    return $result
-}
-
-# Number of track places in a channel
-proc track_count {channel nets} {
-    global channel_floor
-    set count [llength $nets]
-    if {[dict exists $channel_floor $channel]} {
-        set count [expr {max($count, [dict get $channel_floor $channel])}]
-    }
-    return $count
-}
-
-# Lay out a stack of alternating channels and rows from the bottom up
-#
-# A row's pads reach 0.65 um beyond its diffusion on the source and drain
-# side and 1.03 um on the gate side. Returns a dict of each channel's
-# tracks and limits and each row's diffusion bottom, and the stack's top.
-proc stack {channels rows bottom} {
-    set layout [dict create]
-    set y $bottom
-    set names [dict keys $channels]
-    foreach {row cell dummy pattern flips shift} $rows channel [lrange $names 0 end-1] {
-        set nets [dict get $channels $channel]
-        set top [expr {$y + [channel_height [track_count $channel $nets]]}]
-        dict set layout $channel [dict create tracks [track_positions $nets $y] bottom $y top $top]
-        set y $top
-        set orientations [row_flips $pattern $flips]
-        set width [dict get [finger_geometry $cell] w]
-        set diffusion [expr {$y + (1 in $orientations ? 1.03 : 0.65)}]
-        dict set layout $row [dict create diffusion [format %.3f $diffusion] bottom $y]
-        set y [format %.3f [expr {$diffusion + $width + (0 in $orientations ? 1.03 : 0.65)}]]
-    }
-    set channel [lindex $names end]
-    set nets [dict get $channels $channel]
-    set top [expr {$y + [channel_height [track_count $channel $nets]]}]
-    dict set layout $channel [dict create tracks [track_positions $nets $y] bottom $y top $top]
-    return [list $layout [format %.3f $top]]
-}
-
-# Widest row of a region, with the offset between its rows
-proc widest {rows bulk_net} {
-    global offset
-    set result 0.0
-    foreach {row cell dummy pattern flips shift} $rows {
-        set result [expr {max($result, [row_width [cells_of [row_units $cell $dummy $pattern $bulk_net]]])}]
-    }
-    return [expr {$result + $offset}]
-}
-
-set pmos_width [expr {ceil([widest $pmos_rows VDD] + 2 * $margin)}]
-set nmos_width [expr {ceil([widest $nmos_rows VSS] + 2 * $margin)}]
-set inner_width [expr {max($pmos_width, $nmos_width)}]
-
-# Place the rows of one region and record every unit
-#
-# Each row is centred, less half the offset, and moved right by its
-# shift. Returns the terminals of each row and its left and right ends.
-set units_placed {}
-proc place_rows {layout rows bulk_net width} {
-    global offset units_placed
-    set terminals [dict create]
-    foreach {row cell dummy pattern flips shift} $rows {
-        set units [row_units $cell $dummy $pattern $bulk_net]
-        set row_width [row_width [cells_of $units]]
-        set x [on_grid [format %.3f [expr {round(($width - $row_width - $offset) / 2.0 / 0.005) * 0.005 + $shift}]] "$row x"]
-        set info [finger_geometry $cell]
-        set pitch [dict get $info pitch]
-        set finger_width [dict get $info w]
-        set diffusion [dict get $layout $row diffusion]
-        set row_terminals {}
-        set unit_x $x
-        foreach unit $units device [concat dummy $pattern dummy] flip [row_flips $pattern $flips] {
-            set origin [expr {$flip ? $diffusion + $finger_width : $diffusion}]
-            lappend row_terminals {*}[row [list $unit] $unit_x $origin $flip]
-            if {$device ne "dummy"} {
-                lappend units_placed [list $device [expr {$unit_x + $pitch / 2.0}] [expr {$diffusion + $finger_width / 2.0}]]
-            }
-            set unit_x [expr {$unit_x + $pitch}]
-        }
-        dict set terminals $row $row_terminals
-        dict set terminals $row,x $x
-        dict set terminals $row,end [expr {$x + $row_width}]
-    }
-    return $terminals
-}
+# Rings
+set nmos_inner_width [expr {ceil([row_length nmos_low] + 2 * $margin - 1e-9)}]
+set pmos_inner_width [expr {ceil([row_length pmos_low] + 2 * $margin - 1e-9)}]
 
 # NMOS region at the bottom
-set nmos_bottom 0.0
-lassign [stack $nmos_channels $nmos_rows [expr {$nmos_bottom + $channel_margin}]] nmos_layout nmos_top
-set nmos_terminals [place_rows $nmos_layout $nmos_rows VSS $inner_width]
+set nmos_inner_bottom $ring_width
+set nmos_low_y [expr {$nmos_inner_bottom + $nmos_bottom_channel}]
+set nmos_high_y [expr {$nmos_low_y + $nmos_row_pitch}]
+set nmos_ring [guard_ring p 0 $nmos_inner_bottom $nmos_inner_width \
+    [expr {$nmos_high_y + $nmos_w + 0.65 + $top_clearance}]]
 
 # PMOS region above it
-set pmos_bottom [expr {ceil($nmos_top + $channel_margin) + 2 * 0.41 + $ring_gap}]
-lassign [stack $pmos_channels $pmos_rows [expr {$pmos_bottom + $channel_margin}]] pmos_layout pmos_top
-set pmos_terminals [place_rows $pmos_layout $pmos_rows VDD $inner_width]
-set layout [dict merge $nmos_layout $pmos_layout]
+set pmos_inner_bottom [expr {[lindex [dict get $nmos_ring outer] 3] + $ring_gap + $ring_width}]
+set pmos_low_y [expr {$pmos_inner_bottom + $pmos_bottom_channel}]
+set pmos_high_y [expr {$pmos_low_y + $pmos_row_pitch}]
+set pmos_ring [guard_ring n 0 $pmos_inner_bottom $pmos_inner_width \
+    [expr {$pmos_high_y + $pmos_w + 1.03 + $top_clearance}]]
+
+# Place every row centred in its ring and record its units
+#
+# Each unit keeps its terminals as {net x y1 y2 side} for its left pad,
+# right pad and gate pad.
+set units_placed {}
+set terminals [dict create]
+set diffusion [dict create nmos_low $nmos_low_y nmos_high $nmos_high_y pmos_low $pmos_low_y pmos_high $pmos_high_y]
+dict for {row units} $rows {
+    set inner_width [expr {[string match nmos* $row] ? $nmos_inner_width : $pmos_inner_width}]
+    set x [on_grid [format %.3f [expr {round(($inner_width - [row_length $row]) / 2.0 / 0.005) * 0.005}]] "$row x"]
+    set y [dict get $diffusion $row]
+    set flip [dict get $flips $row]
+    set index 0
+    foreach unit $units {
+        lassign $unit device cell left right gate
+        set info [finger_geometry $cell]
+        set width [dict get $info w]
+        set origin [expr {$flip ? $y + $width : $y}]
+        dict set terminals $row,$index [row [list [list $cell $left $right $gate]] $x $origin $flip]
+        if {$device ne "dummy"} {
+            lappend units_placed [list $device [expr {$x + [dict get $info pitch] / 2.0}] [expr {$y + $width / 2.0}]]
+        }
+        set x [expr {$x + [dict get $info pitch]}]
+        incr index
+    }
+    dict set terminals $row,count $index
+}
 
 # Check the centroids of every matched pair
 foreach {pair sides} $matched {
@@ -225,23 +134,214 @@ foreach {pair sides} $matched {
     puts [format "gm centroid of the %s: x %.3f y %.3f on both sides" $pair $x $y]
 }
 
-# Guard rings
+# Terminals
+
+# Return one terminal of a unit, side L, R or G
+proc terminal {row index side} {
+    global terminals
+    lindex [dict get $terminals $row,$index] [lsearch {L R G} $side]
+}
+
+# Return a terminal's net, its x, or its pad's centre y
+proc pad_net {row index side} {
+    lindex [terminal $row $index $side] 0
+}
+proc pad_x {row index side} {
+    lindex [terminal $row $index $side] 1
+}
+proc pad_y {row index side} {
+    lassign [terminal $row $index $side] net x y1 y2
+    expr {($y1 + $y2) / 2.0}
+}
+
+# Drawing
+
+# Draw a vertical metal1 strap at x
+proc strap {x y1 y2} {
+    paint_rect m1 [expr {$x - 0.14}] [expr {min($y1, $y2)}] [expr {$x + 0.14}] [expr {max($y1, $y2)}]
+}
+
+# Join the right pad of one unit to the left pad of the next on metal1
+proc jumper {row index} {
+    lassign [terminal $row $index R] net_a x1 y1 y2
+    lassign [terminal $row [expr {$index + 1}] L] net_b x2
+    if {$net_a ne $net_b} {
+        error "$row units $index and [expr {$index + 1}] meet with $net_a and $net_b"
+    }
+    paint_rect m1 [expr {$x1 - 0.14}] $y1 [expr {$x2 + 0.14}] $y2
+}
+
+# Join the stacked pads of two rows with a strap
+proc tie_rows {low high index side} {
+    set net [pad_net $low $index $side]
+    if {$net ne [pad_net $high $index $side]} {
+        error "$low and $high differ at unit $index $side: $net and [pad_net $high $index $side]"
+    }
+    lassign [terminal $low $index $side] - x low_y1 low_y2
+    lassign [terminal $high $index $side] - - high_y1 high_y2
+    strap $x [expr {min($low_y1, $high_y1)}] [expr {max($low_y2, $high_y2)}]
+}
+
+# Draw a vertical metal3 riser at x from y1 to y2 with a via2 at each end
 #
-# The resistor's p+ ring sits right of the PMOS ring. The NMOS ring is
-# widened to come within a bridge of at least 0.1 um of it, and the bridge
-# is filled with p+ diffusion and metal1, so that the two rings share VSS.
-# Rings that nearly touch would leave the local interconnect of their
-# contact pieces closer than its spacing rule, or a gap in the thick-oxide
-# marker.
-set pmos_ring [guard_ring n 0 $pmos_bottom $inner_width [expr {$pmos_top + $channel_margin}]]
-set resistor_outer_left [expr {[lindex [dict get $pmos_ring outer] 2] + $ring_gap}]
-set nmos_ring_width [expr {floor($resistor_outer_left - 0.41 - 0.1)}]
-set nmos_ring [guard_ring p 0 $nmos_bottom $nmos_ring_width [expr {$nmos_top + $channel_margin}]]
+# The riser runs 0.2 um past each via, because a via2 needs 0.085 um of
+# metal3 on both sides in one direction (via2.5).
+proc riser_between {x y1 y2} {
+    set half [expr {$strand_tile::m3_width / 2.0}]
+    paint_rect m3 [expr {$x - $half}] [expr {min($y1, $y2) - 0.2}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.2}]
+    via2 $x $y1
+    via2 $x $y2
+}
+
+# Drop from a via1 at x y1 on metal2 and metal3 to a via2 at y2
+proc drop3 {x y1 y2} {
+    set step [expr {$y2 < $y1 ? -0.45 : 0.45}]
+    paint_rect m2 [expr {$x - 0.16}] [expr {min($y1, $y1 + $step) - 0.2}] [expr {$x + 0.16}] [expr {max($y1, $y1 + $step) + 0.2}]
+    riser_between $x [expr {$y1 + $step}] $y2
+}
+
+# Tie the end dummies of a row to its ring
+proc tie_dummies {row ring} {
+    global terminals
+    lassign [dict get $ring inner] left bottom right top
+    set last [expr {[dict get $terminals $row,count] - 1}]
+    lassign [terminal $row 0 L] net x y1 y2
+    paint_rect m1 [expr {$left - 0.2}] $y1 [expr {$x + 0.14}] $y2
+    lassign [terminal $row $last R] net x y1 y2
+    paint_rect m1 [expr {$x - 0.14}] $y1 [expr {$right + 0.2}] $y2
+}
+dict for {row units} $rows {
+    tie_dummies $row [expr {[string match nmos* $row] ? $nmos_ring : $pmos_ring}]
+}
+
+# NMOS rows
+
+# Join the stacked pads of one net, neighbouring pads of one net, and
+# the VSS pads to the next dummy
+foreach {index side} {1 R 3 L 6 L} {
+    tie_rows nmos_low nmos_high $index $side
+}
+foreach {row index} {nmos_high 3 nmos_low 3 nmos_low 4 nmos_high 6} {
+    jumper $row $index
+}
+
+# Carry DA2 below the lower row
+set da2_y [expr {$nmos_inner_bottom + 0.35}]
+set da2_x {}
+foreach index {1 6} side {L R} {
+    lassign [terminal nmos_low $index $side] net x y1 y2
+    strap $x [expr {$da2_y - 0.15}] $y2
+    lappend da2_x $x
+}
+paint_rect m1 [expr {[lindex $da2_x 0] - 0.14}] [expr {$da2_y - 0.15}] [expr {[lindex $da2_x 1] + 0.14}] [expr {$da2_y + 0.15}]
+
+# Tie the inner dummies of the upper row to the ring
+set nmos_top [lindex [dict get $nmos_ring inner] 3]
+foreach index {2 5} {
+    lassign [terminal nmos_high $index G] net x
+    lassign [terminal nmos_high $index L] net - y1 y2
+    strap $x $y1 [expr {$nmos_top + 0.2}]
+}
+
+# Join the B gates in the middle
+set gate_y [pad_y nmos_low 3 G]
+paint_rect m1 [pad_x nmos_low 3 G] [expr {$gate_y - 0.14}] [pad_x nmos_low 4 G] [expr {$gate_y + 0.14}]
+
+# Strap the A gates at both ends and one B gate over the upper row to
+# the pads above it, and the A gates over the lower row to the TG_A link
+set nmos_pad_y [pad_y nmos_high 1 L]
+foreach index {1 4 6} {
+    strap [pad_x nmos_high $index G] $gate_y [expr {$nmos_pad_y + 0.16}]
+}
+set link_y [expr {$nmos_low_y - 0.45}]
+foreach index {1 6} {
+    set x [pad_x nmos_low $index G]
+    strap $x $gate_y [expr {$link_y - 0.16}]
+    via1 $x $link_y
+}
+
+# PMOS rows
+
+# Join the stacked pads of one net, and neighbouring pads of one net in
+# the upper row and of TG_B in both
+set pmos_count [dict get $terminals pmos_low,count]
+for {set index 1} {$index < $pmos_count - 1} {incr index} {
+    foreach side {L R} {
+        if {[pad_net pmos_low $index $side] eq [pad_net pmos_high $index $side]} {
+            tie_rows pmos_low pmos_high $index $side
+        }
+    }
+}
+foreach {row index} {pmos_high 1 pmos_high 3 pmos_high 4 pmos_high 5 pmos_high 7 pmos_low 4} {
+    jumper $row $index
+}
+
+# Take the lower row's VDD pads down to the ring
+for {set index 1} {$index < $pmos_count - 1} {incr index} {
+    foreach side {L R} {
+        lassign [terminal pmos_low $index $side] net x y1 y2
+        if {$net eq "VDD"} {
+            strap $x [expr {$pmos_inner_bottom - 0.2}] $y2
+        }
+    }
+}
+
+# N-well tap between the rows
+#
+# Its diffusion and local interconnect pass under the straps, and it
+# joins the ring's metal1 at each end only.
+proc well_tap {y width} {
+    paint_rect mvnsubdiff 0 [expr {$y - 0.205}] $width [expr {$y + 0.205}]
+    paint_rect locali 0.2 [expr {$y - 0.085}] [expr {$width - 0.2}] [expr {$y + 0.085}]
+    for {set x 0.5} {$x < $width - 0.4} {set x [expr {$x + 2.0}]} {
+        paint_rect mvnsubdiffcont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+    foreach {x side} [list 0.4 -1 [expr {$width - 0.4}] 1] {
+        paint_rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        paint_rect m1 [expr {min($x - 0.15, $x + $side * 0.7)}] [expr {$y - 0.15}] [expr {max($x + 0.15, $x + $side * 0.7)}] [expr {$y + 0.15}]
+    }
+}
+well_tap [expr {$pmos_low_y + $tap_offset}] $pmos_inner_width
+
+# Strap every gate of the lower row over the upper row to its gate pad
+set pmos_gate_top [lindex [terminal pmos_high 1 G] 3]
+for {set index 1} {$index < $pmos_count - 1} {incr index} {
+    lassign [terminal pmos_low $index G] net x y1
+    strap $x $y1 $pmos_gate_top
+}
+
+# Tracks over the rows, from the bottom up
+set track_y [dict create]
+foreach {first nets} [list [expr {$pmos_low_y + 2.5}] {SA SB TA1 TB1} [expr {$pmos_high_y + 13.5}] {TG_A PBIAS INP INN}] {
+    set y $first
+    foreach net $nets {
+        dict set track_y $net $y
+        set y [expr {$y + 0.6}]
+    }
+}
+
+# Return the x of every stacked strap and gate strap of a net in the PMOS rows
+proc pmos_points {net} {
+    global pmos_count
+    set points {}
+    for {set index 1} {$index < $pmos_count - 1} {incr index} {
+        foreach side {L R G} {
+            if {[pad_net pmos_low $index $side] eq $net && [pad_net pmos_high $index $side] eq $net} {
+                lappend points [pad_x pmos_low $index $side]
+            }
+        }
+    }
+    if {[llength $points] == 0} {
+        error "net $net has no strap in the PMOS rows"
+    }
+    return $points
+}
 
 # Resistor string
 #
 # Seven units in series from SA to SB with a dummy at each end, joined
-# alternately at the top and the bottom.
+# alternately at the top and the bottom. The string stands right of the
+# two regions in a p+ ring that shares its left side with the NMOS ring.
 set resistor_pitch 0.9
 set resistor_extent {0.105 0 0.795 56.125}
 set resistor_pads {low {0.105 0 0.795 2.16} high {0.105 53.965 0.795 56.125}}
@@ -270,25 +370,17 @@ load gm
 set resistor_row [concat res_dummy [lrepeat $resistor_units res_unit] res_dummy]
 lassign $resistor_extent extent_x1 extent_y1 extent_x2 extent_y2
 set string_width [expr {([llength $resistor_row] - 1) * $resistor_pitch + $extent_x2 - $extent_x1}]
-set resistor_left [expr {$resistor_outer_left + 0.41}]
-set resistor_inner_width [expr {ceil($string_width + 2 * $resistor_margin)}]
-set resistor_top [lindex [dict get $pmos_ring inner] 3]
-set resistor_inner_height [expr {ceil($extent_y2 - $extent_y1 + 2 * $resistor_margin)}]
-set resistor_ring [guard_ring p $resistor_left [expr {$resistor_top - $resistor_inner_height}] \
-    [expr {$resistor_left + $resistor_inner_width}] $resistor_top]
-lassign [dict get $nmos_ring outer] - - bridge_left bridge_top
-lassign [dict get $resistor_ring outer] bridge_right bridge_bottom
-if {$bridge_bottom >= $bridge_top} {
-    error "the resistor's ring does not reach down to the NMOS ring"
+set resistor_left [expr {[lindex [dict get $nmos_ring inner] 2] + $ring_width}]
+set pmos_right [lindex [dict get $pmos_ring outer] 2]
+if {$resistor_left - $ring_width < $pmos_right + $ring_gap} {
+    error "the resistor's ring comes within $ring_gap um of the PMOS ring"
 }
-
-# Run the fill 0.03 um past the rings' ends, because Magic draws each
-# ring's thick-oxide marker 0.03 um wider than the fill's, and the step
-# would leave a notch under the marker's 0.7 um spacing (hvi.2a)
-paint_rect mvpsubdiff $bridge_left [expr {$bridge_bottom - 0.03}] $bridge_right [expr {$bridge_top + 0.03}]
-paint_rect m1 $bridge_left $bridge_bottom $bridge_right $bridge_top
+set resistor_inner_width [expr {ceil($string_width + 2 * $resistor_margin - 1e-9)}]
+set resistor_inner_height [expr {ceil($extent_y2 - $extent_y1 + 2 * $resistor_margin - 1e-9)}]
+set resistor_ring [guard_ring p $resistor_left $nmos_inner_bottom \
+    [expr {$resistor_left + $resistor_inner_width}] [expr {$nmos_inner_bottom + $resistor_inner_height}]]
 set string_x [on_grid [format %.3f [expr {round(($resistor_left + ($resistor_inner_width - $string_width) / 2.0 - $extent_x1) / 0.005) * 0.005}]] "string x"]
-set string_y [on_grid [format %.3f [expr {$resistor_top - $resistor_margin - $extent_y2}]] "string y"]
+set string_y [on_grid [format %.3f [expr {$nmos_inner_bottom + $resistor_margin - $extent_y1}]] "string y"]
 set resistor_x {}
 foreach cell $resistor_row x [row_positions [llength $resistor_row] $resistor_pitch $string_x] {
     place $cell $x $string_y
@@ -321,261 +413,187 @@ foreach x [list [lindex $resistor_x 0] [lindex $resistor_x end]] edge [list [lin
     paint_rect m1 [expr {min($middle, $edge) - 0.2}] [expr {$tie_y - 0.2}] [expr {max($middle, $edge) + 0.2}] [expr {$tie_y + 0.2}]
 }
 
-# Well taps across the tail and pair rows
-#
-# The centres of the tail rows and of the pair rows lie more than 15 um
-# from the ring, which the latch-up rule LU.3 forbids. Each tap runs along
-# the middle of a channel, its diffusion and local interconnect pass under
-# the straps, and it joins the ring's metal1 at each end only.
-proc well_tap {channel} {
-    global layout inner_width
-    set y [expr {([dict get $layout $channel bottom] + [dict get $layout $channel top]) / 2.0}]
-    paint_rect mvnsubdiff 0 [expr {$y - 0.205}] $inner_width [expr {$y + 0.205}]
-    paint_rect locali 0.2 [expr {$y - 0.085}] [expr {$inner_width - 0.2}] [expr {$y + 0.085}]
-    for {set x 0.5} {$x < $inner_width - 0.4} {set x [expr {$x + 2.0}]} {
-        paint_rect mvnsubdiffcont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    }
-    foreach {x side} [list 0.4 -1 [expr {$inner_width - 0.4}] 1] {
-        paint_rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-        paint_rect m1 [expr {min($x - 0.15, $x + $side * 0.7)}] [expr {$y - 0.15}] [expr {max($x + 0.15, $x + $side * 0.7)}] [expr {$y + 0.15}]
-    }
-}
-well_tap p_middle
-well_tap p_pair
-
-# Shields between the A and B diode rows
-#
-# Magic couples facing poly edges up to 8 um apart, and only poly between
-# them shields. A poly line on VSS, with local interconnect along it, runs
-# along the middle of each channel that parts an A row from a B row, and
-# joins the ring's metal1 at each end.
-proc poly_shield {channel right} {
-    global layout
-    set y [expr {([dict get $layout $channel bottom] + [dict get $layout $channel top]) / 2.0}]
-    paint_rect poly 0.6 [expr {$y - 0.2}] [expr {$right - 0.6}] [expr {$y + 0.2}]
-    paint_rect locali 0.635 [expr {$y - 0.15}] [expr {$right - 0.635}] [expr {$y + 0.15}]
-    foreach {x side} [list 0.8 -1 [expr {$right - 0.8}] 1] {
-        paint_rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-        set inner [expr {$x + $side * 0.4}]
-        paint_rect locali [expr {min($x, $inner) - 0.165}] [expr {$y - 0.085}] [expr {max($x, $inner) + 0.165}] [expr {$y + 0.085}]
-        paint_rect viali [expr {$inner - 0.085}] [expr {$y - 0.085}] [expr {$inner + 0.085}] [expr {$y + 0.085}]
-        set outer [expr {$side < 0 ? -0.2 : $right + 0.2}]
-        paint_rect m1 [expr {min($inner - 0.15, $outer)}] [expr {$y - 0.15}] [expr {max($inner + 0.15, $outer)}] [expr {$y + 0.15}]
-    }
-}
-poly_shield n_chain $nmos_ring_width
-poly_shield n_drain $nmos_ring_width
-
-# Tie each row's end dummies to its ring
-proc tie_dummies {terminals rows ring} {
-    lassign [dict get $ring inner] left bottom right top
-    foreach {row cell dummy pattern flips shift} $rows {
-        set row_terminals [dict get $terminals $row]
-        lassign [lindex $row_terminals 0] net x y1 y2
-        paint_rect m1 [expr {$left - 0.2}] $y1 [expr {$x + 0.14}] $y2
-        lassign [lindex $row_terminals end-1] net x y1 y2
-        paint_rect m1 [expr {$x - 0.14}] $y1 [expr {$right + 0.2}] $y2
-    }
-}
-tie_dummies $nmos_terminals $nmos_rows $nmos_ring
-tie_dummies $pmos_terminals $pmos_rows $pmos_ring
-
-# Strap every channel to the rows above and below it
-proc strap_region {layout channels rows terminals} {
-    set names [dict keys $channels]
-    set row_names {}
-    foreach {row cell dummy pattern flips shift} $rows {
-        lappend row_names $row
-    }
-    set reach [dict create]
-    foreach channel $names index [lsearch -all $names *] {
-        set nearby {}
-        foreach neighbour [list [lindex $row_names [expr {$index - 1}]] [lindex $row_names $index]] {
-            if {$neighbour ne ""} {
-                lappend nearby {*}[dict get $terminals $neighbour]
-            }
-        }
-        set info [dict get $layout $channel]
-        dict set reach $channel [connect $nearby [dict get $info tracks] [dict get $info bottom] [dict get $info top]]
-    }
-    return $reach
-}
-set reach [dict merge \
-    [strap_region $nmos_layout $nmos_channels $nmos_rows $nmos_terminals] \
-    [strap_region $pmos_layout $pmos_channels $pmos_rows $pmos_terminals]]
-
-# Return a track's y centre
-proc track_y {channel net} {
-    global layout
-    return [dict get $layout $channel tracks $net]
-}
-
-# Widen a track's extent to reach more points
-set extra [dict create]
-proc reach_to {channel net args} {
-    global extra
-    foreach x $args {
-        dict lappend extra $channel,$net $x
-    }
-}
-
-# Risers, each {x channels}
-#
-# TG_B rises at the left inside the rings and TG_A at the right, each more
-# than 8 um from the nearest track of the other.
-set riser_pitch 0.9
-set right [expr {$inner_width - 0.2}]
-set risers [dict create \
-    TG_B [list 0.2 {p_pair n_gate_b}] \
-    TG_A [list $right {p_source p_bottom n_top n_gate_a}]]
-foreach {net channels} {
-    INP {p_bottom p_source}
-    SB {p_top p_source p_pair}
-    SA {p_top p_source p_bottom}
-    TB1 {p_top p_middle p_source}
-    TA1 {p_top p_middle p_source}
-} step {2 3 4 5 6} {
-    dict set risers $net [list [expr {$right - $step * $riser_pitch}] $channels]
-}
-foreach {net channels} {
-    DA1 {n_chain n_drain}
-    DB1 {n_chain n_drain}
-    DA3 {n_chain n_drain}
-    DB3 {n_chain n_drain}
-} step {1 2 3 4} {
-    dict set risers $net [list [expr {$right - $step * $riser_pitch}] $channels]
-}
-
-# Bias riser at the centre of the tail rows, up to the top edge
-set bias_x [expr {$inner_width / 2.0}]
-dict set risers PBIAS [list $bias_x {p_bias_low p_bias_high}]
-
-dict for {net riser} $risers {
-    lassign $riser x channels
-    foreach channel $channels {
-        reach_to $channel $net $x
-    }
-}
-
-# Output pins on the left edge, input pins on the right edge
-set cell_left [expr {[lindex [dict get $pmos_ring outer] 0] - 0.35}]
+# Cell edges
+set cell_left [expr {[lindex [dict get $pmos_ring outer] 0] - $nwell_margin}]
 set cell_right [lindex [dict get $resistor_ring outer] 2]
-set cell_top [expr {[lindex [dict get $pmos_ring outer] 3] + 0.35}]
-set pin_tracks {TG_A n_gate_a TG_B n_gate_b INN p_pair INP p_bottom}
-dict for {net channel} $pin_tracks {
-    if {$net in {TG_A TG_B}} {
-        reach_to $channel $net [expr {$cell_left + 0.2}]
-    } else {
-        reach_to $channel $net [expr {$cell_right - 0.2}]
-    }
-}
+set cell_top [expr {[lindex [dict get $pmos_ring outer] 3] + $nwell_margin}]
 
-# Source tracks run on to the resistor's ends
-set resistor_tracks {SA p_bottom SB p_top}
-dict for {net channel} $resistor_tracks {
-    lassign [dict get $resistor_ends $net] x1 y1 x2 y2
-    reach_to $channel $net [expr {($x1 + $x2) / 2.0}]
-}
-
-# Draw the tracks, supply tracks from ring to ring
-set rings [dict create p_middle $pmos_ring n_chain $nmos_ring n_drain $nmos_ring]
-set extents [dict create]
-dict for {channel info} $layout {
-    if {![dict exists $info tracks]} {
-        continue
-    }
-    dict for {net y} [dict get $info tracks] {
-        set points {}
-        if {[dict exists $reach $channel $net]} {
-            lappend points {*}[dict get $reach $channel $net]
-        }
-        if {[dict exists $extra $channel,$net]} {
-            lappend points {*}[dict get $extra $channel,$net]
-        }
-        if {$net in {VDD VSS}} {
-            set ring [dict get $rings $channel]
-            lappend points [dict get $ring left] [dict get $ring right]
-            via1 [dict get $ring left] $y
-            via1 [dict get $ring right] $y
-        }
-        if {[llength $points] == 0} {
-            error "track $net in $channel reaches nothing"
-        }
-        dict set extents $channel,$net [list [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]]
-    }
-}
-
-# Widen the tracks beside each TG track to cover it
-foreach {channel net neighbours} {
-    p_pair TG_B {SB INN}
-    p_bottom TG_A {SA INP}
-    p_source TG_A {INP SA}
-} {
-    lassign [dict get $extents $channel,$net] low high
-    foreach neighbour $neighbours {
-        lassign [dict get $extents $channel,$neighbour] x1 x2
-        dict set extents $channel,$neighbour [list [expr {min($x1, $low - 0.4)}] [expr {max($x2, $high + 0.4)}]]
-    }
-}
-dict for {key extent} $extents {
-    lassign [split $key ,] channel net
-    lassign $extent x1 x2
-    track [track_y $channel $net] $x1 $x2
-}
-
-# Take the diode drains on TG across their own row
+# Tracks of the PMOS rows
 #
-# The upper diode rows give their level-one drains to the gate channel on
-# their far side, so that the channel between them carries no TG net. Each
-# strap runs over the drain's own diffusion, clear of the gate.
-foreach {row channel net drain_side} {b_high n_gate_b TG_B top a_high n_top TG_A bottom} {
-    set y [track_y $channel $net]
-    foreach terminal [dict get $nmos_terminals $row] {
-        lassign $terminal terminal_net x y1 y2 side
-        if {$terminal_net eq $net && $side eq $drain_side} {
-            paint_rect m1 [expr {$x - 0.14}] [expr {min($y1, $y) - 0.16}] [expr {$x + 0.14}] [expr {max($y2, $y) + 0.16}]
-            via1 $x $y
-        }
+# SA and SB run on to a metal2 drop over the resistor's left ring side,
+# SA down to the string's lower end and SB up to its upper end.
+set drop_x [expr {$resistor_left - $ring_width / 2.0}]
+foreach net {SA SB TA1 TB1 PBIAS INP INN} {
+    set y [dict get $track_y $net]
+    set points [pmos_points $net]
+    foreach x $points {
+        via1 $x $y
     }
-}
-
-# Draw the risers
-dict for {net riser} $risers {
-    lassign $riser x channels
-    set ys {}
-    foreach channel $channels {
-        set y [track_y $channel $net]
-        via2 $x $y
-        lappend ys $y
+    if {$net in {SA SB}} {
+        lappend points $drop_x
     }
-    riser $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    track $y [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]
 }
-riser $bias_x [track_y p_bias_high PBIAS] [expr {$cell_top - 0.17}]
-
-# Drop from each source track to its resistor end on metal2
-dict for {net channel} $resistor_tracks {
-    lassign [dict get $resistor_ends $net] x1 y1 x2 y2
+dict for {net box} $resistor_ends {
+    lassign $box x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2.0}]
     set y [expr {($y1 + $y2) / 2.0}]
-    set track [track_y $channel $net]
-    paint_rect m2 [expr {$x - 0.16}] [expr {min($y, $track) - 0.16}] [expr {$x + 0.16}] [expr {max($y, $track) + 0.16}]
+    set from [dict get $track_y $net]
+    paint_rect m2 [expr {$drop_x - 0.16}] [expr {min($y, $from) - 0.16}] [expr {$drop_x + 0.16}] [expr {max($y, $from) + 0.16}]
+    track $y $drop_x $x
     via1 $x $y
 }
 
-# Pins
-dict for {net channel} $pin_tracks {
-    set y [track_y $channel $net]
-    if {$net in {TG_A TG_B}} {
-        pin $net m2 $cell_left [expr {$y - 0.16}] [expr {$cell_left + 0.3}] [expr {$y + 0.16}]
-    } else {
-        pin $net m2 [expr {$cell_right - 0.3}] [expr {$y - 0.16}] $cell_right [expr {$y + 0.16}]
-    }
+# Input pins on the right edge, above the resistor's ring
+#
+# Each input rises on metal3 beside the PMOS ring to its pin track.
+set resistor_top [lindex [dict get $resistor_ring outer] 3]
+set pin_y [dict create INP [expr {$cell_top - 1.04}] INN [expr {$cell_top - 0.44}]]
+foreach net {INP INN} step {1.5 2.5} {
+    set x [expr {$pmos_right + $step}]
+    set from [dict get $track_y $net]
+    set to [dict get $pin_y $net]
+    track $from [tcl::mathfunc::max {*}[pmos_points $net]] $x
+    riser_between $x $from $to
+    track $to $x [expr {$cell_right - 0.2}]
 }
-pin PBIAS m3 [expr {$bias_x - 0.17}] [expr {$cell_top - 0.3}] [expr {$bias_x + 0.17}] $cell_top
+if {[dict get $pin_y INP] - 0.16 < $resistor_top + 0.2} {
+    error "the input pins come down onto the resistor's ring"
+}
+
+# Bias riser to the top edge
+#
+# The channel stands the bias mirror above this cell with its PBIAS over
+# this pin and joins the two n-wells where the mirror is over the PMOS
+# ring. The mirror reaches 26.9 um left and 31.6 um right of the pin
+# here, so the pin sits 2.4 um left of the ring's middle.
+set bias_x [expr {round(($pmos_inner_width / 2.0 - 2.4) / 0.005) * 0.005}]
+via2 $bias_x [dict get $track_y PBIAS]
+paint_rect m3 [expr {$bias_x - 0.17}] [expr {[dict get $track_y PBIAS] - 0.2}] [expr {$bias_x + 0.17}] $cell_top
+
+# Separation of TG_A and TG_B
+#
+# Magic couples facing edges of one layer, and an edge to another layer,
+# up to 8 um apart. Poly and metal are shielded by a grounded plate that
+# covers them, but metal couples to a diffusion contact of another net
+# up to 8 um away whatever lies between. The TG_B drains fill the middle
+# of both PMOS rows, so the two halves of TG_A meet only below the NMOS
+# rows, and TG_B leaves from the middle over a plate to its pin.
+
+# TG_A
+#
+# Each half drops on metal3 from its outer pair drains to the A units at
+# its end of the NMOS rows, and the two halves meet on metal2 over DA2
+# below the lower NMOS row. The left half runs on to the pin.
+set tga_y [dict get $track_y TG_A]
+set tga_x {}
+foreach index [list 1 [expr {$pmos_count - 2}]] side {L R} {
+    if {[pad_net pmos_low $index $side] ne "TG_A" || [pad_net pmos_high $index $side] ne "TG_A"} {
+        error "unit $index $side of the PMOS rows is not TG_A"
+    }
+    lappend tga_x [pad_x pmos_low $index $side]
+}
+set x [lindex $tga_x 0]
+strap $x [pad_y pmos_high 1 L] [expr {$tga_y + 0.16}]
+via1 $x $tga_y
+track $tga_y [expr {$cell_left + 0.2}] $x
+
+foreach x $tga_x index [list 1 [expr {[dict get $terminals nmos_high,count] - 2}]] {
+    set y [pad_y pmos_low 1 L]
+    via1 $x $y
+    drop3 $x $y $nmos_pad_y
+    set gate_x [pad_x nmos_high $index G]
+    set points [list $x $gate_x]
+    via1 $gate_x $nmos_pad_y
+    if {[pad_net nmos_high $index L] eq "TG_A"} {
+        set drain_x [pad_x nmos_high $index L]
+        via1 $drain_x $nmos_pad_y
+        lappend points $drain_x
+    }
+    track $nmos_pad_y [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]
+}
+
+set link_x [list [pad_x nmos_low 1 G] [pad_x nmos_low 6 G]]
+track $da2_y {*}$link_x
+foreach x $link_x {
+    paint_rect m2 [expr {$x - 0.16}] [expr {$da2_y - 0.16}] [expr {$x + 0.16}] [expr {$link_y + 0.2}]
+}
+
+# Grounded metal2 plate over the B units of the lower NMOS row
+#
+# It keeps the TG_A link from coupling to their gates. Metal2 beside the
+# link stops its fringe, while plates of local interconnect or metal1
+# over the gates would leave slivers of them open next to the drain and
+# source contacts. A metal2 plate wider than 3 um keeps 0.28 um from
+# other metal2.
+set b_plate [list [expr {[pad_x nmos_low 3 L] - 0.5}] [expr {$da2_y + 0.16 + 0.28}] \
+    [expr {[pad_x nmos_low 4 R] + 0.5}] [expr {$gate_y - 0.15}]]
+paint_rect m2 {*}$b_plate
+
+# TG_B
+#
+# TG_B drops on metal3 from the middle pair drains to the B units. It
+# leaves on metal4 down over their middle and along the bottom to its
+# pin, over a grounded metal3 plate that covers every piece of TG_A
+# within 8 um of it.
+set tgb_x [expr {([pad_x pmos_low 4 R] + [pad_x pmos_low 5 L]) / 2.0}]
+set y [pad_y pmos_low 4 R]
+via1 $tgb_x $y
+drop3 $tgb_x $y $nmos_pad_y
+set tgb_drain_x [pad_x nmos_high 4 R]
+via1 [pad_x nmos_high 4 G] $nmos_pad_y
+via1 $tgb_drain_x $nmos_pad_y
+track $nmos_pad_y $tgb_x $tgb_drain_x
+
+set down_x [expr {round(([pad_x nmos_high 3 R] + [pad_x nmos_high 4 G]) / 2.0 / 0.005) * 0.005}]
+set turn_y [expr {$nmos_pad_y - 0.7}]
+via2 $down_x $nmos_pad_y
+paint_rect m3 [expr {$down_x - 0.19}] [expr {$turn_y - 0.25}] [expr {$down_x + 0.19}] [expr {$nmos_pad_y + 0.2}]
+via3 $down_x $turn_y
+set m4_half [expr {$strand_tile::m4_width / 2.0}]
+paint_rect m4 [expr {$down_x - $m4_half}] [expr {$link_y - $m4_half}] [expr {$down_x + $m4_half}] [expr {$turn_y + 0.2}]
+set pin_x [expr {$cell_left + 0.35}]
+wire4 $link_y $pin_x $down_x
+via3 $pin_x $link_y
+paint_rect m3 [expr {$pin_x - 0.19}] [expr {$da2_y - 0.2}] [expr {$pin_x + 0.19}] [expr {$link_y + 0.25}]
+via2 $pin_x $da2_y
+paint_rect m2 $cell_left [expr {$da2_y - 0.16}] [expr {$pin_x + 0.2}] [expr {$da2_y + 0.16}]
+
+# The plate starts 8 um left of the lower left A gate and joins the NMOS
+# ring and the metal2 plate
+set a_gate_left [expr {[pad_x nmos_low 1 L] + 0.225}]
+set plate [list [expr {$a_gate_left - 8.0}] 0 [expr {$down_x + 8.5}] [expr {$link_y + 9.6}]]
+paint_rect m3 {*}$plate
+set x [expr {[lindex $plate 0] + 0.3}]
+via1 $x [expr {$ring_width / 2.0}]
+paint_rect m2 [expr {$x - 0.2}] 0 [expr {$x + 0.8}] $ring_width
+via2 [expr {$x + 0.6}] [expr {$ring_width / 2.0}]
+lassign $b_plate x1 y1 x2 y2
+foreach x [list [expr {$x1 + 0.5}] [expr {$x2 - 0.5}]] {
+    via2 $x [expr {($y1 + $y2) / 2.0}]
+}
+
+# Pins
+#
+# Each pin gets its own paint in this cell. Without it, Magic wrote the
+# VSS label, which lay only on a ring piece's metal1, as a sliver 0.075 um
+# tall.
+proc grid_pin {name layer x1 y1 x2 y2} {
+    set box [lmap value [list $x1 $y1 $x2 $y2] {format %.3f [expr {round($value / 0.005) * 0.005}]}]
+    paint_rect $layer {*}$box
+    pin $name $layer {*}$box
+}
+grid_pin TG_A m2 $cell_left [expr {$tga_y - 0.16}] [expr {$cell_left + 0.3}] [expr {$tga_y + 0.16}]
+grid_pin TG_B m2 $cell_left [expr {$da2_y - 0.16}] [expr {$cell_left + 0.3}] [expr {$da2_y + 0.16}]
+foreach net {INP INN} {
+    set y [dict get $pin_y $net]
+    grid_pin $net m2 [expr {$cell_right - 0.3}] [expr {$y - 0.16}] $cell_right [expr {$y + 0.16}]
+}
+grid_pin PBIAS m3 [expr {$bias_x - 0.17}] [expr {$cell_top - 0.3}] [expr {$bias_x + 0.17}] $cell_top
 lassign [dict get $pmos_ring outer] x1 y1 x2 y2
-pin VDD m1 $x1 [expr {$y2 - 0.41}] [expr {$x1 + 1.0}] $y2
+grid_pin VDD m1 $x1 [expr {$y2 - $ring_width}] [expr {$x1 + 1.0}] $y2
 lassign [dict get $nmos_ring outer] x1 y1 x2 y2
-pin VSS m1 $x1 $y1 [expr {$x1 + 1.0}] [expr {$y1 + 0.41}]
+grid_pin VSS m1 $x1 $y1 [expr {$x1 + 1.0}] [expr {$y1 + $ring_width}]
 
 # Write the views, ports in the schematic's order
 write_cell gm {INP INN PBIAS TG_A TG_B VDD VSS} $build
