@@ -9,7 +9,7 @@ from frequency import MeasurementError, check_samples, read_wrdata
 # Half the designed differential swing of 1 V
 FLOOR = 0.5
 SETTLE = 3
-PERIODS = 7
+PERIODS = 5
 
 
 # Reading a run

@@ -14,7 +14,7 @@ from ring_bench import enable_edge
 VECTORS = ("v(outa_p)", "v(outa_n)", "v(inp)", "v(inn)", "v(en)", "i(vdd)")
 
 # End of the deck's transient
-RUN_END = 7e-6
+RUN_END = 5.6e-6
 
 # Input plateaus by figure name, in volts
 PLATEAUS = (("m20", -0.020), ("0", 0.0), ("p20", 0.020))

@@ -111,8 +111,9 @@ class RunningRingTests(Case):
         self.assertLess(abs(mismatch / MISMATCH - 1), 1e-6)
         self.assertAlmostEqual(values["swing_a_v"][0], SWING, delta=1e-3)
         self.assertAlmostEqual(values["swing_b_v"][0], SWING, delta=1e-3)
-        self.assertIn("f0 ring A: qualified crossings found 11 of 11 needed, 17 in the run", notes)
-        self.assertIn("f0 ring B: qualified crossings found 11 of 11 needed, 16 in the run", notes)
+        needed = centre.SETTLE + centre.PERIODS + 1
+        self.assertTrue(any(re.fullmatch(rf"f0 ring A: qualified crossings found {needed} of {needed} needed, \d+ in the run", note) for note in notes), notes)
+        self.assertTrue(any(re.fullmatch(rf"f0 ring B: qualified crossings found {needed} of {needed} needed, \d+ in the run", note) for note in notes), notes)
 
     def test_swapped_rings_change_the_sign(self):
         values, _ = self.post(fa=FB, fb=FA)
@@ -161,12 +162,13 @@ class StoppedRingTests(Case):
         self.assertEqual(self.check_stopped(None, None, "rings A and B"), [0.0, 0.0])
 
     def test_too_few_periods_read_zero(self):
-        # Ten qualified crossings, one short of 3 settling and 7 measured periods
-        slow = 10.5 / centre.RUN_END
+        # One qualified crossing short of the settling and measured periods
+        needed = centre.SETTLE + centre.PERIODS + 1
+        slow = (needed - 0.5) / centre.RUN_END
         values, notes = self.post(fb=slow)
         self.report(f"ring B at {slow / 1e6:.4f} MHz: f0_mhz = {values['f0_mhz']}")
         self.assertEqual(values["f0_mhz"][1], 0.0)
-        self.assertIn("f0 ring B: qualified crossings found 10 of 11 needed, 10 in the run", notes)
+        self.assertIn(f"f0 ring B: qualified crossings found {needed - 1} of {needed} needed, {needed - 1} in the run", notes)
 
 
 class BrokenFileTests(Case):
@@ -222,7 +224,7 @@ class BrokenFileTests(Case):
         self.check_fails(self.write(lines), "the run ends at 0.9995 us")
 
     def test_truncated_at_a_line(self):
-        self.check_fails(self.write(self.lines()[:3000]), "before the transient's end at 2.3 us")
+        self.check_fails(self.write(self.lines()[:3000]), f"before the transient's end at {centre.RUN_END * 1e6:g} us")
 
     def test_header_only(self):
         self.check_fails(self.write(self.lines()[:1]), "no data lines")

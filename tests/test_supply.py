@@ -26,7 +26,7 @@ SUPPLY = 3.3
 COMMON_MODE = 1.65
 EN_TIME = 0.1e-6
 RING_START = 0.25e-6
-EDGES = (2.5e-6, 4.75e-6)
+EDGES = (2.2e-6, 3.9e-6)
 RAMP = 10e-9
 LEVELS = (-0.020, 0.0, 0.020)
 
@@ -185,7 +185,7 @@ class PlateauCurrentTests(Case):
             self.report(f"fa_{name}_mhz = {values[f'fa_{name}_mhz']:.7g}")
             self.assertLess(abs(values[f"fa_{name}_mhz"] * 1e6 / frequency - 1), 1e-5)
             self.assertTrue(any(re.fullmatch(rf"idd_{name}: window [0-9.]+ to [0-9.]+ us, "
-                                             r"the 7 measured periods of ring A", note)
+                                             rf"the {supply.PERIODS} measured periods of ring A", note)
                                 for note in notes), notes)
 
 
@@ -203,7 +203,7 @@ class StoppedRingTests(Case):
                 self.assertAlmostEqual(values["idd_ua"], 30.0, delta=1e-5)
                 self.assertEqual(values[f"fa_{name}_mhz"], 0.0)
                 pattern = (rf"idd_{name}: window [0-9.]+ to [0-9.]+ us, the plateau after 0.5 us of settling, "
-                           r"because ring A has 0 of 11 qualified crossings")
+                           rf"because ring A has 0 of {supply.SETTLE + supply.PERIODS + 1} qualified crossings")
                 self.assertTrue(any(re.fullmatch(pattern, note) for note in notes), notes)
 
     def test_stopped_ring_below_the_others_is_still_measured(self):
@@ -285,7 +285,8 @@ class BrokenRunTests(Case):
         self.check_fails(self.write(lines), "line 5001 has 4 columns, expected 7")
 
     def test_truncated_at_a_line(self):
-        self.check_fails(self.write(self.lines()[:6001]), "before the transient's end at 7 us")
+        lines = self.lines()
+        self.check_fails(self.write(lines[:len(lines) * 3 // 4]), f"before the transient's end at {supply.RUN_END * 1e6:g} us")
 
     def test_input_without_the_last_plateau(self):
         # Hold the input at 0 mV after the second edge
@@ -302,7 +303,7 @@ class BrokenRunTests(Case):
 
     def test_en_rises_after_the_first_plateau(self):
         lines = self.lines(en_time=3e-6)
-        self.check_fails(self.write(lines), "after the plateau ends at 2.5 us")
+        self.check_fails(self.write(lines), f"after the plateau ends at {EDGES[0] * 1e6:g} us")
 
 
 class DeckTests(Case):
