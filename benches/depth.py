@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""Modulation depth of the transconductor"""
+
+import argparse
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from frequency import MeasurementError
+
+COLUMNS = ("v-sweep",
+           "@m.xdut.xgm.xmda1.msky130_fd_pr__nfet_g5v0d10v5[id]",
+           "@m.xdut.xgm.xmdb1.msky130_fd_pr__nfet_g5v0d10v5[id]")
+
+# Half the differential input range, which the sweep of v(inp) spans
+HALF_RANGE = 10e-3
+
+
+def read_sweep(path):
+    """Return the swept v(inp) and the output diode currents of ring A and ring B."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from error
+    if not lines or lines[0].split() != list(COLUMNS):
+        raise MeasurementError(f"{path}: header does not name {' '.join(COLUMNS)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(COLUMNS):
+            raise MeasurementError(f"{path}: line {number} has {len(fields)} columns, expected {len(COLUMNS)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{path}: line {number} does not parse: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path}: line {number} holds a value that is not finite")
+        rows.append(values)
+    if len(rows) < 3:
+        raise MeasurementError(f"{path}: the sweep holds {len(rows)} points, at least 3 are needed")
+    return rows
+
+
+def figures(rows):
+    """Return the depth of each output current over the range and the quiescent current.
+
+    The differential input is twice v(inp), so the sweep's ends are -20 and
+    +20 mV. Ring A's current rises with the input and ring B's falls.
+    """
+    low, high = rows[0], rows[-1]
+    if abs(low[0] + HALF_RANGE) > 1e-9 or abs(high[0] - HALF_RANGE) > 1e-9:
+        raise MeasurementError(f"the sweep runs from {low[0]} to {high[0]} V, not over +/-{HALF_RANGE} V")
+    middle = min(rows, key=lambda row: abs(row[0]))
+    values = []
+    for index, (name, sign) in enumerate((("a", 1), ("b", -1)), 1):
+        quiescent = abs(middle[index])
+        if quiescent <= 0:
+            raise MeasurementError(f"ring {name.upper()}'s output current is zero at zero input")
+        swing = sign * (abs(high[index]) - abs(low[index])) / 2
+        values.append((f"depth_{name}_pct", 100 * swing / quiescent))
+    values.append(("i0_ua", abs(middle[1]) * 1e6))
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Modulation depth from benches/depth.sp.")
+    parser.add_argument("file", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "depth.txt"))
+    arguments = parser.parse_args(argv)
+    try:
+        values = figures(read_sweep(arguments.file))
+    except MeasurementError as error:
+        print(f"depth.py: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in values:
+        print(f"{name} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
