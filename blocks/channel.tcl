@@ -10,30 +10,6 @@ addpath [file join $build mag]
 
 # Sub-cell geometry
 
-# Return the number of database units in 1 um
-proc units_per_um {} {
-    box values 0 0 1um 1um
-    return [lindex [box values] 2]
-}
-
-# Return a sub-cell's bounding box or one label's box, in um of the sub-cell
-proc cell_box {cell what} {
-    global per_um
-    load $cell
-    if {$what eq "cell"} {
-        select top cell
-    } elseif {[catch {findlabel $what}]} {
-        error "cell $cell has no label $what"
-    }
-    set result {}
-    foreach value [box values] {
-        lappend result [expr {double($value) / $per_um}]
-    }
-    return $result
-}
-
-load ring
-set per_um [units_per_um]
 set ring_labels {TAIL_GATE EN VDD VSS OUTP OUTN S1P S1N S2P S2N S3P S3N S4P S4N}
 set gm_labels {INP INN PBIAS TG_A TG_B VDD VSS}
 set bias_labels {IREF PBIAS VDD VSS}
@@ -80,11 +56,6 @@ proc mapped {placement what} {
         h {return [list [expr {$origin_x - $x2}] [expr {$origin_y + $y1}] [expr {$origin_x - $x1}] [expr {$origin_y + $y2}]]}
         v {return [list [expr {$origin_x + $x1}] [expr {$origin_y - $y2}] [expr {$origin_x + $x2}] [expr {$origin_y - $y1}]]}
     }
-}
-
-proc centre {box axis} {
-    set index [expr {$axis eq "x" ? 0 : 1}]
-    return [expr {([lindex $box $index] + [lindex $box [expr {$index + 2}]]) / 2.0}]
 }
 
 # Label a placed sub-cell's terminal as a port of the channel

@@ -10,30 +10,9 @@ addpath [file join $build mag]
 
 # Stage geometry
 
-# Return the number of database units in 1 um
-proc units_per_um {} {
-    box values 0 0 1um 1um
-    return [lindex [box values] 2]
-}
-
 load stage
-set per_um [units_per_um]
 proc stage_box {what} {
-    global per_um
-    if {$what eq "cell"} {
-        select top cell
-    } elseif {[catch {findlabel $what}]} {
-        error "the stage has no label $what"
-    }
-    set result {}
-    foreach value [box values] {
-        lappend result [format %.3f [expr {double($value) / $per_um}]]
-    }
-    return $result
-}
-proc centre {box axis} {
-    set index [expr {$axis eq "x" ? 0 : 1}]
-    return [expr {([lindex $box $index] + [lindex $box [expr {$index + 2}]]) / 2.0}]
+    return [cell_box stage $what]
 }
 
 lassign [stage_box cell] stage_left stage_bottom stage_right stage_top

@@ -21,8 +21,8 @@ The five cases were run as short schematic studies, which you can repeat with ``
      - A replica of W = 1 um, L = 8 um fed 1 uA stalled the probe ring at every corner, with its outputs near 1.3 V.
      - breaks a row (centre_frequency)
      - The replica is W = 1 um, L = 16 um at ISS/2, fed by its own mirror device on TAIL_GATE and never by a tail device.
-     - The ring cell ``ring`` (``blocks/ring.tcl``, ``schematics/ring.sch``) carries this replica through DRC, LVS and extraction in ``signoff run signoff/channel.toml``. The ring bench ``benches/ring.sp`` runs the extracted ring from its own mirror at tt, ss_cold and ff_hot (``tests/test_ring_bench.py``), and ``sizing/ring_frequency.tcl`` tallies the blocks' currents against the 25 uA row (``tests/sizing.test``). The centre bench is not built.
-     - partly covered, centre bench open
+     - The ring cell carries the replica at W/L 1/16 (now four series fingers of W = 4 um, L = 16 um) fed by its own mirror device, through DRC, LVS and extraction in ``signoff run signoff/channel.toml``. The centre bench runs the extracted channel at every corner, and both rings oscillate at 5.33 to 6.55 MHz.
+     - covered
    * - DR-2, hand-over check on table points
      - The check inputs lay on the model's table grid, so interpolation was never tested.
      - breaks a bench (handover)
@@ -57,8 +57,8 @@ The five cases were run as short schematic studies, which you can repeat with ``
      - A bare zero-crossing measure counted solver noise on a stopped ring, so the doubled-tail fault failed the centre-frequency row only by that noise reading.
      - breaks a row (centre_frequency) and a fault entry
      - One shared detector with a hysteresis band above the swing floor, reading 0 with too few crossings, and supply current averaged over a fixed window after EN.
-     - The detector reads 0 on a flat line with 1 uV of noise and on a probe ring stopped by a halved replica current (``tests/test_frequency.py``). The ring bench reads frequency and swing through it. The doubled-tail fault entries are not built.
-     - partly covered, doubled-tail fault open
+     - The detector reads 0 on a flat line with 1 uV of noise and on a probe ring stopped by a halved replica current (``tests/test_frequency.py``). The centre and supply benches read every frequency through it, and the centre bench prints 0 for a ring without qualified oscillation. Under the doubled-tail fault the rings stop and the centre bench reads 0 MHz at every corner, which fails the centre_frequency row in the faults check. The supply bench averages the VDD current over a fixed count of ring A's periods on each plateau.
+     - covered
    * - DR-8, simulator tolerance as large as the linearity row
      - Default tolerances read 7.849 MHz against 7.805 MHz converged, and the error moved by 13.5 kHz between tuning points against a 9.1 kHz allowance.
      - margin on a row (tuning_linearity)
@@ -69,20 +69,20 @@ The five cases were run as short schematic studies, which you can repeat with ``
      - The fault added 6.4 uA at tt but 2.2 uA at ss_cold, where the tails drop into triode.
      - breaks a fault entry
      - The patch doubles the tail device of the shared stage cell, so both rings double. A lean design that no longer fails stays lean, and the entry becomes a listed miss.
-     - The three doubled-tail fault entries are not planted.
-     - open, with the doubled-tail fault
+     - The three doubled-tail entries run in the faults check of ``signoff run signoff/channel.toml``, each on the patch ``tests/faults/doubled_tail_mirror.patch``. The supply row caught it at 28.19 to 32.78 uA against 25 uA, the centre_frequency row at 0 MHz, and LVS on every stage's tail width.
+     - covered
    * - DR-10, the enable restarted the bias chain
      - With EN gating the diode gates, one output-diode node took 0.92 us to reach 99%, which with ring growth exceeds the 2 us row.
      - breaks a row (startup)
      - The bias mirror and the transconductor keep running, and EN switches only the ring tails and replicas.
-     - The ring cell has its enable switches in the tail and replica sources, and the ring bench times each stage's start after EN at every corner. The startup bench at ss_cold on the extracted channel is not built.
+     - The bias mirror and the transconductor of the channel have no enable, and EN switches only the ring tails. The ring's replica now stays on while EN is low, so VBIAS holds its operating point. The startup bench at ss_cold on the extracted channel is not built.
      - partly covered, startup row open
    * - DR-11, mismatch budget on the pair instead of the current path
      - The transconductor tails, output diodes, tail devices, replica and input offset gave an estimated 3 sigma of 3.97% against the 4% row, and a sigma from 40 samples carries about 11% error.
      - margin on a row (ring_mismatch)
      - A sigma allocation table for the current path, aiming at 1% sigma of frequency, with units of 32 to 64 um2 where needed (sharpened by DR-18).
-     - The stage's tail device and each pair device have 32 um2 of gate. The ring_mismatch samples and the 200-sample long form come with the centre bench.
-     - open, with the centre bench
+     - The sizing notes hold the sigma allocation of the current path (``sizing/sigma_study.py``, 40 seeds at ss_cold on the schematic, 0.874% sigma). The ring_mismatch row ran on the extracted channel at tt, ss_cold and ff_hot with 40 samples each and gave 3 sigma of 1.75, 1.97 and 1.65%. The 200-sample long form is not run.
+     - covered for the row, long form open
    * - DR-12, linearity spent on the ring
      - c·X/b = 0.03 spends the whole 1% row on the ring, whose own curvature gave 0.74% at ±10%.
      - margin on a row (tuning_linearity)
@@ -93,14 +93,14 @@ The five cases were run as short schematic studies, which you can repeat with ``
      - The planned runs came to about 64 minutes on 2 cores before DRC, LVS and the primitives.
      - breaks the CI budget
      - Stepped input plateaus, one centre bench for two rows, fixed short-form counts, and a run-count table in the plan.
-     - ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` took 7 minutes 55 seconds for this release (182 tests and the sign-off run), against the 45-minute budget. The channel's benches will add most of the runs.
-     - covered for this release, channel benches open
+     - ``.ci/run`` runs the tests beside the sign-off and was timed on a clean clone under ``taskset -c 0,1`` (CI_TIME).
+     - CI_STATE
    * - Second review, case 1: ring lock near balance
      - Coupling of 0.1 fF between the rings locks inputs within about 78 uV of balance, and a short transient cannot show a lock that takes about 76 us to pull in.
      - a dead zone that no row shows
      - Keep the extracted capacitance between ring A and ring B nets below 2.5 aF, with a grounded guard ring between the rings.
-     - The centre bench sums that capacitance from the extracted channel netlist. It is not built.
-     - open, with the channel and the centre bench
+     - ``tests/test_channel_coupling.py`` extracts the channel and ``benches/coupling.py`` sums the capacitance between ring A and ring B nets, failing above 2.5 aF. The extracted channel holds none within Magic's 8 um coupling reach, after ring A was placed 5 um further from ring B (Channel, section Layout). Coupling through the substrate and the supplies is not bounded by this check, and the near-balance locking study is not done.
+     - covered for the extracted capacitance, locking study open
    * - Second review, case 2: balanced disabled state
      - With only stage 1's N output pulled low, stage 1 held 0.2 to 3 uV while EN was low, a balanced state in which a simulated ring can sit.
      - margin on a row (startup)
@@ -123,35 +123,35 @@ The five cases were run as short schematic studies, which you can repeat with ``
      - A 1:1 mirror's sigma rises 1.20 times (NMOS) and 1.15 times (PMOS) from tt to ss_cold, so a row judged at tt alone could pass a design that fails at ss_cold.
      - breaks a row (ring_mismatch at ss_cold)
      - Fixed in the specification, whose ring_mismatch row names tt, ss_cold and ff_hot with 40 samples at each. The current path is sized for 1% sigma of frequency at the worst corner, ss_cold, not at tt.
-     - The ring_mismatch row at every corner comes with the centre bench.
-     - open, with the centre bench
+     - The ring_mismatch row ran at tt, ss_cold and ff_hot with 40 samples each on the extracted channel, 3 sigma 1.75, 1.97 and 1.65%, and the sizing study was run at ss_cold.
+     - covered
    * - DR-14, doubled-tail fault does not stop the rings
      - The doubled tail devices fall into triode, and in the reviewer's sketch the rings ran on at 5.96, 6.98 and 4.44 MHz at tt, ss_cold and ff_hot while the supply current rose from about 21 uA to 32 to 37 uA.
      - breaks a fault entry
      - Keep the supply and LVS entries, run the centre-frequency entry on the extracted channel, and list it as a miss if it passes. The design is not changed to make it fail.
-     - The three doubled-tail entries in the faults check are not planted.
-     - open, with the doubled-tail fault
+     - The three doubled-tail entries run in the faults check. On the extracted channel the rings stop under the fault, because each replica is still fed at one unit, so the centre_frequency entry is caught at 0 MHz, and the supply and LVS entries are caught as well.
+     - covered
    * - DR-15, run-time basis without the step cap
      - The 0.5 ns step cap made the proxy 1.85 times slower, so the budget came to about 68 minutes on 2 cores.
      - breaks the CI budget
      - Budget at 9 s per simulated microsecond, a centre run of about 2 us from a deterministic start, and stretch rows at tt only in CI.
-     - The equations bench ``equations`` (``benches/equations.sp``, ``tests/test_equations.py``) runs its stretch rows at tt only, in about 2.6 minutes of one core. The [spice] options select ngspice's KLU solver, whose analysis of an extracted ring transient ran 3.9 times faster than the default solver's in a one-off timing run (Ring cell, section Layout). ``.ci/run`` took 7 minutes 55 seconds under ``taskset -c 0,1``. The timing with all 120 mismatch samples waits for the centre bench, and the extracted ring's VSS net of about 7800 resistors is a cost the channel's benches must budget (Ring cell, section Layout).
-     - partly covered, centre bench open
+     - The centre bench runs 2.2 us from the disabled state, 3 settling and 5 measured periods, because the extracted channel took about 9 s of one core per simulated microsecond (Channel, section Measurement window). Guard-ring contacts on every sixteenth piece and wider fingers in the arrays cut the extracted channel from 17751 to 8133 resistors and from 347 to 229 devices. Stretch rows run at tt only in CI. CI_TIME_SHORT
+     - covered
    * - DR-16, centre window too short for the detector's counts
      - The rings give 15 to 18 qualified periods in 2.5 us after EN, so 10 settling and 20 measured periods read 0 at every corner.
      - breaks a bench and a binding row
      - About 3 settling and 7 measured periods in the centre and tuning benches.
-     - The ring bench uses detector counts that fit its window after EN at every corner. The test of the chosen count against a long run of the extracted channel at ff_hot, and the step check at that count, come with the centre bench.
-     - partly covered, centre bench open
+     - The centre bench reads 3 settling and 5 measured periods in 2.2 us. ``tests/test_centre_count.py`` holds that count against a 6.5 us run of the extracted channel at ff_hot, which it misses at 0.43% against 0.05% (listed as strand:misses:centre_count_long_run), and runs the step check at that count, which it meets at 0.0011% against 0.01%.
+     - partly covered, count test a listed miss
    * - DR-17, mirror ratio does not set the modulation depth
      - The depth is Gm·X/I0. A 100 kOhm resistor gave ±7.9 to 9.2% depth and 0.65 to 0.74% nonlinearity for ring A.
      - margin on a row (tuning_linearity)
      - Size the resistor for the depth at its low corner, and give each ring up to 0.7% of the row.
-     - The tuning bench at every corner with the res_high_po model is not built.
-     - open, with the transconductor and the tuning row
+     - The resistor is seven res_high_po units of 25 kOhm at tt. The depth bench gave ±7.00, ±7.20 and ±7.02% at tt, ss_cold and ff_hot on the schematic, largest at ss_cold where I0 falls most. The tuning bench is not built.
+     - partly covered, tuning row open
    * - DR-18, 64 um2 units miss 1% sigma at ss_cold
      - Forty seeds a corner with every current-path unit at 64 um2 gave 0.95%, 1.12% and 0.83% sigma at tt, ss_cold and ff_hot, and the replica feed (sensitivity 0.59) dominates.
      - margin on a row (ring_mismatch)
      - A sigma table from measured sensitivities, sizing the dominant term first.
-     - Forty seeds at ss_cold before layout, then the ring_mismatch row at every corner from the centre bench. Neither is built.
-     - open, with the transconductor, bias mirror and centre bench
+     - Forty seeds at ss_cold on the schematic gave 0.874% sigma with measured sensitivities (Sizing, section Sigma allocation of the current path), and the ring_mismatch row on the extracted channel gave sigma of 0.583, 0.657 and 0.548% at tt, ss_cold and ff_hot.
+     - covered

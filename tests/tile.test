@@ -215,5 +215,13 @@ test matched-12 {a pair must have two sides} -body {
     strand_tile::matched_centroids {{MA1 0 0}} {{MA1}}
 } -returnCodes error -result {a matched pair has 1 sides, not 2}
 
+# Box centres
+test centre-1 {the centre of a box along x} {
+    strand_tile::centre {1.0 2.0 3.0 6.0} x
+} 2.0
+test centre-2 {the centre of a box along y} {
+    strand_tile::centre {1.0 2.0 3.0 6.0} y
+} 4.0
+
 cleanupTests
 exit [expr {$tcltest::numTests(Failed) > 0}]

@@ -384,6 +384,31 @@ proc strand_tile::pin {name layer x1 y1 x2 y2} {
     select clear
 }
 
+# Return a cell's bounding box or one label's box, in um of the cell
+#
+# Loads the cell, so call it before loading the cell that is being built.
+proc strand_tile::cell_box {cell what} {
+    load $cell
+    box values 0 0 1um 1um
+    set per_um [lindex [box values] 2]
+    if {$what eq "cell"} {
+        select top cell
+    } elseif {[catch {findlabel $what}]} {
+        error "cell $cell has no label $what"
+    }
+    set result {}
+    foreach value [box values] {
+        lappend result [format %.3f [expr {double($value) / $per_um}]]
+    }
+    return $result
+}
+
+# Return the centre of a box along x or y
+proc strand_tile::centre {box axis} {
+    set index [expr {$axis eq "x" ? 0 : 1}]
+    return [expr {([lindex $box $index] + [lindex $box [expr {$index + 2}]]) / 2.0}]
+}
+
 # Prepare a block build and return its build folder
 #
 # STRAND_BUILD, which the Makefile sets, names the build folder.

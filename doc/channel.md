@@ -113,7 +113,19 @@ Capacitance between the two rings can lock them together near zero input (Review
 
 Every figure below comes from `signoff run signoff/channel.toml` on the extracted channel (RC extraction), unless the table says otherwise.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | worst | margin |
+|---|---|---|---|---|---|---|
+| supply_current, idd_ua | at most 25 uA | 18.51 | 17.27 | 19.52 | 19.52 uA at ff_hot | 5.48 uA |
+| centre_frequency, f0_mhz of ring A and ring B | 4 to 16 MHz | 5.739, 5.739 | 6.554, 6.553 | 5.326, 5.325 | 5.325 MHz at ff_hot | 1.325 MHz above 4 MHz |
+| ring_mismatch, 3 sigma of 40 samples | at most 4% | 1.75 (sigma 0.583) | 1.97 (sigma 0.657) | 1.65 (sigma 0.548) | 1.97% at ss_cold | 2.03% |
+| area, channel.area_um2 | at most 30000 um2 | 28361 | | | 28361 um2 | 1639 um2 |
+| tuning_linearity | at most 1% | not measured | | | | listed in `signoff/pending` |
+| startup | at most 2 us | not measured | | | | listed in `signoff/pending` |
+| model_agreement | at most 1% | not built | | | | listed in `signoff/pending` |
+
+The mismatch column gives the mean plus three times the sample sigma of (fA - fB)/mean over seeds 1 to 40, and the mean was -0.003% at every corner. Over those samples each ring ran between 5.558 and 5.903 MHz at tt, 6.309 and 6.779 MHz at ss_cold and 5.177 and 5.459 MHz at ff_hot. The supply current changes by less than 0.2% between the three input plateaus, and the -20 mV plateau draws the most at every corner.
+
+The extracted sigma at ss_cold is 0.657%, lower than the 0.874% of the schematic study in the sizing notes. The two differ in how the draws reach the devices (the study gives each group of parallel units its sigma through mult, the extracted netlist draws every finger on its own) and in the operating point, because the extracted ring runs slower. This release did not separate the two causes. Note that a sigma from 40 samples carries about 11% error. The extracted channel runs about 29% slower than its schematic at tt (5.74 MHz against 8.05 MHz from `signoff sim signoff/channel.toml centre --corner tt --schematic`).
 
 ## Benches
 
@@ -136,4 +148,13 @@ Both checks run in `tests/test_centre_count.py`.
 
 ## Planted faults
 
-FAULTS_TABLE
+Each fault is a patch in `tests/faults/` that the faults check of `signoff run signoff/channel.toml` applies to a copy of the project, which it then rebuilds with `make layouts`.
+
+| fault | patch | must fail | result |
+|---|---|---|---|
+| doubled_tail_mirror_supply | `doubled_tail_mirror.patch`: four tail fingers in the stage instead of two | spec:supply_current | caught: 28.19 to 32.78 uA, 32.78 uA at ff_hot |
+| doubled_tail_mirror_centre | the same patch | spec:centre_frequency | caught: both rings read 0 MHz at every corner |
+| doubled_tail_mirror_lvs | the same patch | lvs | caught: every stage's XM5 is W = 4 um in the schematic and W = 8 um in the layout |
+| guard_ring_spacing | `guard_ring_spacing.patch`: the rings' p+ rings 0.2 um from the ring cells instead of 1.5 um | drc | GUARD_RESULT |
+
+Under the doubled tail the rings stop, unlike the reviewer's sketch of the design review (DR-14), where they ran on at 4.4 to 7 MHz. Here each replica is still fed by its own mirror device at one unit, so the loads are biased for the original tail current, and twice that current pulls the outputs down until the stages no longer switch.

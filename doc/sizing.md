@@ -224,6 +224,8 @@ Section V of the paper finds that (26) has the least error against its simulated
 
 ### The ring bench
 
+Note that this table was made with the ring cell of the previous release, whose replica was one W = 1 um, L = 16 um device fed by one tail unit, and it was not rerun after the replica and its mirror device became four-level stacks. The present ring's bench figures are in Ring cell, section Results.
+
 The ring bench (bench `ring`, Ring cell, section Testbench) simulates the extracted ring cell from its own mirror, with its replica, enable switches, pull-downs and the 10 fF counter load on OUTP and OUTN. It prints iss_ua, the ring's supply current divided by 4.5 (four tails of ISS and the replica's ISS/2), and vsw_v, the mean single-ended peak-to-peak swing of the outputs of stages 1 to 3 over its measured periods. The ring's nodes are not equal: the extracted wiring of the inner nodes is 16.4 to 17.6 fF, and stage 4's outputs carry 25.6 and 29.9 fF plus the counter's 10 fF (Ring cell, section Layout). The extension is given the mean over the eight nodes, 22.21 fF, which is the extracted wiring summed on every piece of each node in `build/extracted/ring.spice` (written by `signoff extract signoff/channel.toml ring`) with the two 10 fF loads spread over the eight nodes. The pull-downs and balance devices add drain junction and overlap capacitance to every node, which none of the equations holds.
 
 The figures come from `signoff sim signoff/channel.toml ring --corner C`, and the equations from `tclsh sizing/ring_frequency.tcl --corner C --dump tests/cases/sizing/C.txt --stages 4 --iss ISS --vsw VSW --wire-ff 22.21`.
