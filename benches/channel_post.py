@@ -1,5 +1,6 @@
 """Channel bench post-processing"""
 
+import math
 import os
 import sys
 
@@ -78,3 +79,34 @@ def time_mean(times, values, start, stop):
         index += 1
     area += (value + value_at(stop, index)) / 2 * (stop - time)
     return area / (stop - start)
+
+
+def read_table(path, header, least=2):
+    """Return the rows of a sweep written by wrdata with wr_vecnames, as lists of numbers.
+
+    The header must be exactly the given names, every row must have one
+    finite number for each, and the file must hold at least least rows.
+    """
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from error
+    if not lines or lines[0].split() != list(header):
+        found = " ".join(lines[0].split()) if lines else "nothing"
+        raise MeasurementError(f"{path}: header names {found or 'nothing'}, expected {' '.join(header)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasurementError(f"{path}: line {number} has {len(fields)} columns, expected {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{path}: line {number} does not parse: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path}: line {number} holds a value that is not finite")
+        rows.append(values)
+    if len(rows) < least:
+        raise MeasurementError(f"{path}: the sweep holds {len(rows)} points, at least {least} are needed")
+    return rows

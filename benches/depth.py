@@ -2,11 +2,11 @@
 """Modulation depth of the transconductor"""
 
 import argparse
-import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from channel_post import read_table
 from frequency import MeasurementError
 
 COLUMNS = ("v-sweep",
@@ -19,28 +19,7 @@ HALF_RANGE = 10e-3
 
 def read_sweep(path):
     """Return the swept v(inp) and the output diode currents of ring A and ring B."""
-    try:
-        with open(path) as stream:
-            lines = stream.read().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error.strerror}") from error
-    if not lines or lines[0].split() != list(COLUMNS):
-        raise MeasurementError(f"{path}: header does not name {' '.join(COLUMNS)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise MeasurementError(f"{path}: line {number} has {len(fields)} columns, expected {len(COLUMNS)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}: line {number} does not parse: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}: line {number} holds a value that is not finite")
-        rows.append(values)
-    if len(rows) < 3:
-        raise MeasurementError(f"{path}: the sweep holds {len(rows)} points, at least 3 are needed")
-    return rows
+    return read_table(path, COLUMNS, least=3)
 
 
 def figures(rows):

@@ -2,11 +2,11 @@
 """Transconductor headroom figures"""
 
 import argparse
-import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from channel_post import read_table
 from frequency import MeasurementError
 
 # Devices of benches/headroom.sp, each with its vds and vdsat columns
@@ -19,35 +19,14 @@ def column_name(device, parameter):
 
 def read_sweep(path):
     """Return the swept common mode and each device's saturation margin |vds| - |vdsat|."""
-    try:
-        with open(path) as stream:
-            lines = stream.read().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error.strerror}") from error
-    if not lines:
-        raise MeasurementError(f"{path}: the file is empty")
-    header = lines[0].split()
-    expected = ["v-sweep"] + [column_name(device, parameter) for _, device in DEVICES for parameter in ("vds", "vdsat")]
-    if header != expected:
-        raise MeasurementError(f"{path}: header names {' '.join(header) or 'nothing'}, expected {' '.join(expected)}")
-    sweep = []
+    header = ["v-sweep"] + [column_name(device, parameter) for _, device in DEVICES for parameter in ("vds", "vdsat")]
+    rows = read_table(path, header)
+    sweep = [row[0] for row in rows]
     margins = {device: [] for _, device in DEVICES}
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(expected):
-            raise MeasurementError(f"{path}: line {number} has {len(fields)} columns, expected {len(expected)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}: line {number} does not parse: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}: line {number} holds a value that is not finite")
-        sweep.append(values[0])
+    for row in rows:
         for index, (_, device) in enumerate(DEVICES):
-            vds, vdsat = values[1 + 2 * index], values[2 + 2 * index]
+            vds, vdsat = row[1 + 2 * index], row[2 + 2 * index]
             margins[device].append(abs(vds) - abs(vdsat))
-    if len(sweep) < 2:
-        raise MeasurementError(f"{path}: the sweep holds {len(sweep)} points, at least 2 are needed")
     return sweep, margins
 
 
