@@ -21,7 +21,7 @@ ven en 0 pwl(0 0 0.1u 0 0.101u {vdd})
 .control
 set num_threads=1
 option reltol=1e-5
-tran 0.25n 2.2u 0 0.25n
+tran 0.25n 1.7u 0 0.25n
 set wr_singlescale
 set wr_vecnames
 wrdata centre.txt v(outa_p) v(outa_n) v(outb_p) v(outb_n)

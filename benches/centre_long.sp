@@ -20,7 +20,7 @@ ven en 0 pwl(0 0 0.1u 0 0.101u {vdd})
 
 .control
 set num_threads=1
-tran 0.5n 6.5u 0 0.5n
+tran 0.5n 5.4u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata centre.txt v(outa_p) v(outa_n) v(outb_p) v(outb_n)

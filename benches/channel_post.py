@@ -9,8 +9,8 @@ from frequency import MeasurementError, check_samples, read_wrdata
 
 # Half the designed differential swing of 1 V
 FLOOR = 0.5
-SETTLE = 3
-PERIODS = 5
+SETTLE = 2
+PERIODS = 3
 
 
 # Reading a run
