@@ -93,8 +93,8 @@ The five cases were run as short schematic studies, which you can repeat with ``
      - The planned runs came to about 64 minutes on 2 cores before DRC, LVS and the primitives.
      - breaks the CI budget
      - Stepped input plateaus, one centre bench for two rows, fixed short-form counts, and a run-count table in the plan.
-     - ``.ci/run`` runs the tests beside the sign-off and was timed on a clean clone under ``taskset -c 0,1`` (CI_TIME).
-     - CI_STATE
+     - ``.ci/run`` runs the tests beside the sign-off and was timed on a clean clone under ``taskset -c 0,1`` and took 38 minutes 13 seconds for commit a46f3cd, with 367 tests and the sign-off run's 120 mismatch samples, against the 45-minute budget. The tests took 12 minutes beside the sign-off, the spec check 33 minutes and the faults check 5 minutes.
+     - covered for this release
    * - Second review, case 1: ring lock near balance
      - Coupling of 0.1 fF between the rings locks inputs within about 78 uV of balance, and a short transient cannot show a lock that takes about 76 us to pull in.
      - a dead zone that no row shows
@@ -135,13 +135,13 @@ The five cases were run as short schematic studies, which you can repeat with ``
      - The 0.5 ns step cap made the proxy 1.85 times slower, so the budget came to about 68 minutes on 2 cores.
      - breaks the CI budget
      - Budget at 9 s per simulated microsecond, a centre run of about 2 us from a deterministic start, and stretch rows at tt only in CI.
-     - The centre bench runs 2.2 us from the disabled state, 3 settling and 5 measured periods, because the extracted channel took about 9 s of one core per simulated microsecond (Channel, section Measurement window). Guard-ring contacts on every sixteenth piece and wider fingers in the arrays cut the extracted channel from 17751 to 8133 resistors and from 347 to 229 devices. Stretch rows run at tt only in CI. CI_TIME_SHORT
+     - The centre bench runs 1.7 us from the disabled state, 2 settling and 3 measured periods, because each extracted centre run costs about 30 s of one core in CI and the mismatch row asks for 120 (Channel, section Measurement window). Guard-ring contacts on every sixteenth piece and wider fingers in the arrays cut the extracted channel from 17751 to 8133 resistors and from 347 to 229 devices. Stretch rows run at tt only in CI. The CI run of commit a46f3cd took 38 minutes 13 seconds under ``taskset -c 0,1``.
      - covered
    * - DR-16, centre window too short for the detector's counts
      - The rings give 15 to 18 qualified periods in 2.5 us after EN, so 10 settling and 20 measured periods read 0 at every corner.
      - breaks a bench and a binding row
      - About 3 settling and 7 measured periods in the centre and tuning benches.
-     - The centre bench reads 3 settling and 5 measured periods in 2.2 us. ``tests/test_centre_count.py`` holds that count against a 6.5 us run of the extracted channel at ff_hot, which it misses at 0.43% against 0.05% (listed as strand:misses:centre_count_long_run), and runs the step check at that count, which it meets at 0.0011% against 0.01%.
+     - The centre bench reads 2 settling and 3 measured periods in 1.7 us. ``tests/test_centre_count.py`` holds that count against a 5.4 us run of the extracted channel at ff_hot, which it misses at 0.73% against 0.05% (listed as strand:misses:centre_count_long_run), and runs the step check at that count, which it meets at 0.0009% against 0.01%.
      - partly covered, count test a listed miss
    * - DR-17, mirror ratio does not set the modulation depth
      - The depth is Gm·X/I0. A 100 kOhm resistor gave ±7.9 to 9.2% depth and 0.65 to 0.74% nonlinearity for ring A.

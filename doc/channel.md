@@ -111,40 +111,42 @@ Capacitance between the two rings can lock them together near zero input (Review
 
 ## Results
 
-Every figure below comes from `signoff run signoff/channel.toml` on the extracted channel (RC extraction), unless the table says otherwise.
+Every figure below comes from `signoff run signoff/channel.toml` on the extracted channel (RC extraction), in the CI run of commit a46f3cd on a clean clone.
 
 | row | limit | tt | ss_cold | ff_hot | worst | margin |
 |---|---|---|---|---|---|---|
-| supply_current, idd_ua | at most 25 uA | 18.51 | 17.27 | 19.52 | 19.52 uA at ff_hot | 5.48 uA |
-| centre_frequency, f0_mhz of ring A and ring B | 4 to 16 MHz | 5.739, 5.739 | 6.554, 6.553 | 5.326, 5.325 | 5.325 MHz at ff_hot | 1.325 MHz above 4 MHz |
-| ring_mismatch, 3 sigma of 40 samples | at most 4% | 1.75 (sigma 0.583) | 1.97 (sigma 0.657) | 1.65 (sigma 0.548) | 1.97% at ss_cold | 2.03% |
+| supply_current, idd_ua | at most 25 uA | 18.55 | 17.31 | 19.57 | 19.57 uA at ff_hot | 5.43 uA |
+| centre_frequency, f0_mhz of ring A and ring B | 4 to 16 MHz | 5.754, 5.753 | 6.570, 6.569 | 5.342, 5.340 | 5.340 MHz at ff_hot | 1.340 MHz above 4 MHz |
+| ring_mismatch, 3 sigma of 40 samples | at most 4% | 1.76 (sigma 0.582) | 1.99 (sigma 0.656) | 1.66 (sigma 0.546) | 1.99% at ss_cold | 2.01% |
 | area, channel.area_um2 | at most 30000 um2 | 28361 | | | 28361 um2 | 1639 um2 |
 | tuning_linearity | at most 1% | not measured | | | | listed in `signoff/pending` |
 | startup | at most 2 us | not measured | | | | listed in `signoff/pending` |
 | model_agreement | at most 1% | not built | | | | listed in `signoff/pending` |
 
-The mismatch column gives the mean plus three times the sample sigma of (fA - fB)/mean over seeds 1 to 40, and the mean was -0.003% at every corner. Over those samples each ring ran between 5.558 and 5.903 MHz at tt, 6.309 and 6.779 MHz at ss_cold and 5.177 and 5.459 MHz at ff_hot. The supply current changes by less than 0.2% between the three input plateaus, and the -20 mV plateau draws the most at every corner.
+The mismatch column gives the mean plus three times the sample sigma of (fA - fB)/mean over seeds 1 to 40, and the mean was 0.017 to 0.018% at every corner. Over those samples each ring ran between 5.572 and 5.919 MHz at tt, 6.325 and 6.796 MHz at ss_cold and 5.191 and 5.475 MHz at ff_hot. The supply current changes by less than 0.2% between the three input plateaus. The nominal channel reads 0.029 to 0.037% of mismatch with the bench's short count, which is the two rings settling slightly apart after EN (Measurement window below).
 
-The extracted sigma at ss_cold is 0.657%, lower than the 0.874% of the schematic study in the sizing notes. The two differ in how the draws reach the devices (the study gives each group of parallel units its sigma through mult, the extracted netlist draws every finger on its own) and in the operating point, because the extracted ring runs slower. This release did not separate the two causes. Note that a sigma from 40 samples carries about 11% error. The extracted channel runs about 29% slower than its schematic at tt (5.74 MHz against 8.05 MHz from `signoff sim signoff/channel.toml centre --corner tt --schematic`).
+The extracted sigma at ss_cold is 0.656%, lower than the 0.874% of the schematic study in the sizing notes. The two differ in how the draws reach the devices (the study gives each group of parallel units its sigma through mult, the extracted netlist draws every finger on its own) and in the operating point, because the extracted ring runs slower. This release did not separate the two causes. Note that a sigma from 40 samples carries about 11% error. The extracted channel runs about 29% slower than its schematic at tt (5.75 MHz against 8.05 MHz from `signoff sim signoff/channel.toml centre --corner tt --schematic` with the earlier count of 3 and 5 periods).
 
 ## Benches
 
 | bench | deck and script | what it runs |
 |---|---|---|
-| supply | `benches/supply.sp`, `benches/supply.py` | EN rising at 0.1 us, then -20, 0 and +20 mV plateaus. On each plateau, after 3 qualified periods of ring A, the VDD current is averaged over the next 5. idd_ua is the largest of the three, and IREF is drawn from VDD |
-| centre | `benches/centre.sp`, `benches/centre.py` | zero input, EN rising at 0.1 us, 2.2 us in all. Each ring is read by the shared detector (floor 0.5 V) over 5 periods after 3, and ring_mismatch_pct is 100·(fA - fB)/mean(fA, fB). A ring without qualified oscillation reads 0, and the mismatch then reads 200 |
-| centre_long | `benches/centre_long.sp` | the centre bench run for 6.5 us and read over 10 periods after 20, as the reference for the count test |
+| supply | `benches/supply.sp`, `benches/supply.py` | EN rising at 0.1 us, then -20, 0 and +20 mV plateaus, 5.6 us in all. On each plateau, after 2 qualified periods of ring A, the VDD current is averaged over the next 3. idd_ua is the largest of the three, and IREF is drawn from VDD |
+| centre | `benches/centre.sp`, `benches/centre.py` | zero input, EN rising at 0.1 us, 1.7 us in all. Each ring is read by the shared detector (floor 0.5 V) over 3 periods after 2, and ring_mismatch_pct is 100·(fA - fB)/mean(fA, fB). A ring without qualified oscillation reads 0, and the mismatch then reads 200 |
+| centre_long | `benches/centre_long.sp` | the centre bench run for 5.4 us and read over 8 periods after 15, as the reference for the count test |
 | centre_fine | `benches/centre_fine.sp` | the centre bench at half the step and reltol = 1e-5, for the step check |
 | depth | `benches/depth.sp`, `benches/depth.py` | DC sweep of the input, both output diode currents (schematic only, because it reads device currents) |
 | headroom | `benches/headroom.sp`, `benches/headroom.py` | DC sweep of the input common mode, saturation margins of the tails and the pair (schematic only) |
 
 ### Measurement window
 
-The centre bench reads 3 settling and 5 measured periods, which fit 2.2 us at every corner with one qualified crossing to spare at tt and ff_hot. The ring starts about 0.35 us after EN rises. VBIAS and the tail gates then take about 2 us to settle, because the replica and the mirror stacks that the mismatch budget asked for carry large gate areas, so the short count reads high. At ff_hot the count read 5.3261 MHz for ring A against 5.3031 MHz over 10 periods after 20 of a 6.5 us run, 0.43% apart against the 0.05% that the count test asks. The error is common to both rings, which settle alike, so the mismatch moves by far less. The count test is therefore a listed miss (strand:misses:centre_count_long_run in `signoff/pending`). In the same long run, 10 settling and 5 measured periods read 0.027% high, but they end 3.3 us after the start against 2.0 us for the bench's count. That lengthens every centre run by about 1.3 us, and the 120 mismatch samples would no longer fit the CI budget.
+The centre bench reads 2 settling and 3 measured periods, which fit 1.7 us at every corner with one qualified crossing to spare at tt and ff_hot. Each centre run of the extracted channel costs about 30 s of one core in CI, and the mismatch row asks for 120 of them, so the count was cut from the 3 settling and 7 measured periods of the plan until the CI run fitted its budget. The sample count was not cut.
 
-The step check of the design review (DR-8) runs at this count. At tt, ring A read 5.73947 MHz at the bench's step and 5.73953 MHz at half the step with reltol = 1e-5, 0.0011% apart against 0.01%.
+The ring starts about 0.37 us after EN rises. VBIAS and the tail gates then take about 2 us to settle, because the replica and the mirror stacks that the mismatch budget asked for carry large gate areas, so a short count reads high. At ff_hot the bench's count read 5.3418 MHz for ring A against 5.3032 MHz over 8 periods after 15 of a 5.4 us run, 0.73% apart against the 0.05% that the count test asks. The error is common to both rings, which settle alike, and the nominal channel's mismatch moved from -0.012% in the long run to +0.037% with the short count. The count test is therefore a listed miss (strand:misses:centre_count_long_run in `signoff/pending`). In the same long run, 3 and 5 periods read 0.43% high, 8 and 5 read 0.063% and 10 and 5 read 0.026%, which ends 3.3 us after the start against 1.4 us for the bench's count.
 
-Both checks run in `tests/test_centre_count.py`.
+The step check of the design review (DR-8) runs at this count. At tt, ring A read 5.75450 MHz at the bench's step and 5.75455 MHz at half the step with reltol = 1e-5, 0.0009% apart against 0.01%.
+
+Both checks run in `tests/test_centre_count.py`, and the figures above come from its runs (`signoff sim signoff/channel.toml centre --corner ff_hot` and the same for centre_long, centre at tt and centre_fine at tt).
 
 ## Planted faults
 
@@ -155,6 +157,6 @@ Each fault is a patch in `tests/faults/` that the faults check of `signoff run s
 | doubled_tail_mirror_supply | `doubled_tail_mirror.patch`: four tail fingers in the stage instead of two | spec:supply_current | caught: 28.19 to 32.78 uA, 32.78 uA at ff_hot |
 | doubled_tail_mirror_centre | the same patch | spec:centre_frequency | caught: both rings read 0 MHz at every corner |
 | doubled_tail_mirror_lvs | the same patch | lvs | caught: every stage's XM5 is W = 4 um in the schematic and W = 8 um in the layout |
-| guard_ring_spacing | `guard_ring_spacing.patch`: the rings' p+ rings 0.2 um from the ring cells instead of 1.5 um | drc | GUARD_RESULT |
+| guard_ring_spacing | `guard_ring_spacing.patch`: the rings' p+ rings 0.2 um from the ring cells instead of 1.5 um | drc | caught: the p+ rings break the tap spacing rules (difftap.3 in KLayout's deck, and the spacing rules in Magic's) |
 
 Under the doubled tail the rings stop, unlike the reviewer's sketch of the design review (DR-14), where they ran on at 4.4 to 7 MHz. Here each replica is still fed by its own mirror device at one unit, so the loads are biased for the original tail current, and twice that current pulls the outputs down until the stages no longer switch.
