@@ -85,7 +85,7 @@ The tails have the least headroom at ss_cold (3.0 V, -40 C), where the input pai
 | ss_cold | 0.119 | 1.564 | 0 to 1.65 |
 | ff_hot | 0.536 | 1.782 | 0 to 2.49 |
 
-These come from `signoff sim signoff/channel.toml headroom --corner C --schematic`. A separate operating-point deck of the sizing sketch, with the same tail and pair devices at ss_cold and 20 mV less between the inputs, gave the upper tail level 0.215 V of V_SD against 0.096 V of V_Dsat, a margin of 0.119 V, as the bench does. The common mode of VDD/2 lies inside the saturated range at every corner, with 0.15 V to spare at ss_cold. Keep the electrodes' common mode at or below VDD/2.
+These come from `signoff sim signoff/channel.toml headroom --corner C --schematic`. A separate operating-point deck from the sizing sketch, whose tails and pair had the same W/L and gate area drawn as W = 4 um fingers, gave the upper tail level 0.215 V of V_SD against 0.096 V of V_Dsat at ss_cold with both inputs at 1.5 V, a margin of 0.119 V, as the bench does. That deck is not kept. The common mode of VDD/2 lies inside the saturated range at every corner, with 0.15 V to spare at ss_cold. Keep the electrodes' common mode at or below VDD/2.
 
 ### Mismatch
 
