@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 
 import centre
 from progress import ProgressCase
+import wrdata
 
 # Simulated runs, with the schematic until the channel layout exists
 SIGNOFF_CORNERS = ("tt",)
@@ -56,11 +57,8 @@ def made_up_run(fa=FA, fb=FB, end=centre.RUN_END):
 
 
 def wrdata_lines(times, columns, names=("time",) + centre.VECTORS):
-    """Lines of an ngspice wrdata file with wr_singlescale and wr_vecnames."""
-    lines = [" ".join(f"{name:<17}" for name in names) + " "]
-    for row in zip(times, *columns):
-        lines.append(" ".join(f"{value: .10e}" for value in row) + " ")
-    return lines
+    """Lines of a wrdata file of the bench."""
+    return wrdata.wrdata_lines(times, columns, names)
 
 
 def run_post(path):

@@ -19,6 +19,7 @@ import channel_post
 import supply
 from frequency import MeasurementError
 from progress import ProgressCase
+import wrdata
 
 # Made-up runs on a 1 ns grid, EN rising over one step at 0.1 us
 STEP = 1e-9
@@ -98,11 +99,8 @@ def made_up_run(currents_ua, stopped=(), edges=EDGES, en_time=EN_TIME, end=suppl
 
 
 def wrdata_lines(times, columns, names=("time",) + supply.VECTORS):
-    """Lines of an ngspice wrdata file with wr_singlescale and wr_vecnames."""
-    lines = [" ".join(f"{name:<17}" for name in names) + " "]
-    for row in zip(times, *columns):
-        lines.append(" ".join(f"{value: .10e}" for value in row) + " ")
-    return lines
+    """Lines of a wrdata file of the bench."""
+    return wrdata.wrdata_lines(times, columns, names)
 
 
 def run_post(path):
