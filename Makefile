@@ -9,7 +9,7 @@ SCHEMATICS := stage ring gm bias channel
 LEAVES := $(wildcard leaf/*.mag)
 TILE := $(wildcard tile/*.tcl)
 
-.PHONY: all layouts netlists test signoff step-check picture clean
+.PHONY: all layouts netlists test signoff step-check picture tuning-plot clean
 
 all: layouts netlists
 
@@ -49,6 +49,19 @@ picture: doc/channel.png
 
 doc/channel.png: build/mag/channel.mag doc/picture.py
 	$(PYTHON_EXE) doc/picture.py build/gds/channel.gds $@ 900 420
+
+# Tuning curve of the long form at tt for the channel note
+#
+# The long form's run of the extracted channel takes about half an hour of one core.
+TUNING_LONG := build/signoff/tuning_long.tt/spec/tuning_long/tt/post.log
+
+tuning-plot: doc/tuning.svg
+
+$(TUNING_LONG): build/mag/channel.mag benches/tuning_long.sp benches/tuning.py benches/tuning_decks.py
+	signoff sim signoff/channel.toml tuning_long --corner tt --samples 0 -j 1 --out build/signoff/tuning_long.tt
+
+doc/tuning.svg: $(TUNING_LONG) doc/tuning_plot.py
+	python3 doc/tuning_plot.py $(TUNING_LONG) $@ "Extracted channel at tt, 41 plateaus (bench tuning_long)"
 
 test:
 	tests/run

@@ -14,7 +14,7 @@ VECTORS = ("v(outa_p)", "v(outa_n)", "v(outb_p)", "v(outb_n)")
 RINGS = (("A", "v(outa_p)", "v(outa_n)"), ("B", "v(outb_p)", "v(outb_n)"))
 
 # End of the deck's transient
-RUN_END = 1.7e-6
+RUN_END = 1.55e-6
 
 # Mismatch printed when a ring does not oscillate, the largest a pair can read
 FAILED_MISMATCH = 200.0

@@ -15,8 +15,8 @@ caload_n outa_n 0 10f
 cbload_p outb_p 0 10f
 cbload_n outb_n 0 10f
 
-* EN low at the operating point, rising at 0.1 us
-ven en 0 pwl(0 0 0.1u 0 0.101u {vdd})
+* EN low at the operating point, rising at 0.02 us
+ven en 0 pwl(0 0 0.02u 0 0.021u {vdd})
 
 .control
 set num_threads=1

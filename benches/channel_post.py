@@ -56,6 +56,25 @@ def default_path(name):
     return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
 
 
+# Input plateaus
+
+def find_plateau(vin, level, tolerance=1e-3):
+    """Return the first and last sample of the longest run of vin within tolerance of level."""
+    longest = None
+    first = None
+    for index, value in enumerate(vin):
+        if abs(value - level) > tolerance:
+            first = None
+            continue
+        if first is None:
+            first = index
+        if longest is None or index - first > longest[1] - longest[0]:
+            longest = (first, index)
+    if longest is None or longest[1] == longest[0]:
+        raise MeasurementError(f"the input has no plateau at {level * 1e3:+g} mV")
+    return longest
+
+
 # Time averages
 
 def time_mean(times, values, start, stop):

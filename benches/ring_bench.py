@@ -97,6 +97,19 @@ def measured_window(times, vd):
     return crossings[SETTLE][1], crossings[needed - 1][1]
 
 
+# Start-up
+
+def held_low(pre):
+    """True when a stage's differential voltage before EN shows its N output held low."""
+    return pre >= FLOOR
+
+
+def start_time(times, vd, rise, rise_index):
+    """Return the time from EN rising to vd's first qualified crossing, or None without one."""
+    crossings, _ = qualified_crossings(times[rise_index:], vd[rise_index:], FLOOR, 1)
+    return crossings[0][0] - rise if crossings else None
+
+
 # Figures
 
 def figures(times, columns):
@@ -158,7 +171,7 @@ def figures(times, columns):
     for stage in range(4):
         pre = difference(columns, stage)[before]
         values.append((f"d{stage + 1}_pre_v", pre))
-        if not pre >= FLOOR:
+        if not held_low(pre):
             disabled_ok = 0
             notes.append(f"disabled: stage {stage + 1} holds {pre:.6g} V, below the {FLOOR} V floor")
     values.append(("disabled_ok", disabled_ok))
@@ -167,10 +180,9 @@ def figures(times, columns):
     never = max(after_en_us, NEVER_US)
     starts = []
     for stage in range(4):
-        vd = difference(columns, stage)
-        crossings, _ = qualified_crossings(times[rise_index:], vd[rise_index:], FLOOR, 1)
-        if crossings:
-            start = (crossings[0][0] - rise) * 1e6
+        start = start_time(times, difference(columns, stage), rise, rise_index)
+        if start is not None:
+            start *= 1e6
         else:
             start = never
             notes.append(f"start: stage {stage + 1} has no qualified crossing after EN")

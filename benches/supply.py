@@ -6,7 +6,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from channel_post import FLOOR, PERIODS, SETTLE, check_end, default_path, read_columns, time_mean
+from channel_post import (FLOOR, PERIODS, SETTLE, check_end, default_path, find_plateau, read_columns,
+                          time_mean)
 from frequency import MeasurementError, qualified_crossings
 from ring_bench import enable_edge
 
@@ -14,34 +15,16 @@ from ring_bench import enable_edge
 VECTORS = ("v(outa_p)", "v(outa_n)", "v(inp)", "v(inn)", "v(en)", "i(vdd)")
 
 # End of the deck's transient
-RUN_END = 5.6e-6
+RUN_END = 4.4e-6
 
 # Input plateaus by figure name, in volts
 PLATEAUS = (("m20", -0.020), ("0", 0.0), ("p20", 0.020))
-PLATEAU_TOLERANCE = 1e-3
 
 # Settling time before the window of a plateau without measured periods
 FALLBACK_SETTLE = 0.5e-6
 
 
 # Input plateaus
-
-def find_plateau(times, vin, level):
-    """Return the first and last sample of the longest run of vin within the tolerance of level."""
-    longest = None
-    first = None
-    for index, value in enumerate(vin):
-        if abs(value - level) > PLATEAU_TOLERANCE:
-            first = None
-            continue
-        if first is None:
-            first = index
-        if longest is None or index - first > longest[1] - longest[0]:
-            longest = (first, index)
-    if longest is None or longest[1] == longest[0]:
-        raise MeasurementError(f"the input has no plateau at {level * 1e3:+g} mV")
-    return longest
-
 
 def plateau_window(times, vd, first, last, rise):
     """Return the averaging window of one plateau, ring A's frequency on it and a note.
@@ -89,7 +72,7 @@ def figures(times, columns):
     currents = []
     frequencies = []
     for name, level in PLATEAUS:
-        first, last = find_plateau(times, vin, level)
+        first, last = find_plateau(vin, level)
         window, frequency, note = plateau_window(times, vd, first, last, rise)
         notes.append(f"idd_{name}: {note}")
         currents.append((f"idd_{name}_ua", -time_mean(times, current, *window) * 1e6))

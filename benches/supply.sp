@@ -7,8 +7,8 @@ iref vdd iref 1u
 
 * Differential input of -20, 0 and +20 mV around the common mode
 vcm cm 0 {vdd/2}
-vinp inp cm pwl(0 -10m 2.2u -10m 2.21u 0 3.9u 0 3.91u 10m)
-vinn inn cm pwl(0 10m 2.2u 10m 2.21u 0 3.9u 0 3.91u -10m)
+vinp inp cm pwl(0 -10m 1.6u -10m 1.61u 0 3.0u 0 3.01u 10m)
+vinn inn cm pwl(0 10m 1.6u 10m 1.61u 0 3.0u 0 3.01u -10m)
 
 * Counter input load
 caload_p outa_p 0 10f
@@ -16,12 +16,12 @@ caload_n outa_n 0 10f
 cbload_p outb_p 0 10f
 cbload_n outb_n 0 10f
 
-* EN low at the operating point, rising at 0.1 us
-ven en 0 pwl(0 0 0.1u 0 0.101u {vdd})
+* EN low at the operating point, rising at 0.02 us
+ven en 0 pwl(0 0 0.02u 0 0.021u {vdd})
 
 .control
 set num_threads=1
-tran 0.5n 5.6u 0 0.5n
+tran 0.5n 4.4u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata supply.txt v(outa_p) v(outa_n) v(inp) v(inn) v(en) i(vdd)

@@ -1,4 +1,4 @@
-"""Centre bench count against a long run and at half the step"""
+"""Centre and tuning counts against a long run and at half the step"""
 
 import os
 import subprocess
@@ -31,17 +31,20 @@ def simulate(bench, corner):
 
 
 def circuit(path):
-    """Return a deck's lines without its title, option and tran lines."""
+    """Return a deck's lines without its title, option, tran and wrdata lines."""
     with open(os.path.join(ROOT, "benches", path)) as stream:
         lines = stream.read().splitlines()
-    return [line for line in lines[1:] if not line.startswith(("tran ", "option "))]
+    return [line for line in lines[1:] if not line.startswith(("tran ", "option ", "wrdata "))]
 
 
 class DeckTests(ProgressCase):
-    def test_long_and_fine_decks_hold_the_centre_circuit(self):
-        for deck in ("centre_long.sp", "centre_fine.sp"):
-            self.report(f"{deck} against centre.sp")
-            self.assertEqual(circuit(deck), circuit("centre.sp"))
+    def test_long_deck_holds_the_centre_circuit(self):
+        self.report("centre_long.sp against centre.sp")
+        self.assertEqual(circuit("centre_long.sp"), circuit("centre.sp"))
+
+    def test_fine_deck_holds_the_tuning_point_circuit(self):
+        self.report("tuning_point_fine.sp against tuning_point.sp")
+        self.assertEqual(circuit("tuning_point_fine.sp"), circuit("tuning_point.sp"))
 
 
 def listed_misses():
@@ -56,7 +59,7 @@ def listed_misses():
 
 
 class CountTests(ProgressCase):
-    def compare(self, short_log, reference_log, limit, miss):
+    def compare(self, short_log, reference_log, limit, miss, names=("fa_mhz", "fb_mhz")):
         """Hold both rings' short readings against the reference.
 
         A case that misses its limit passes only while signoff/pending lists
@@ -64,7 +67,7 @@ class CountTests(ProgressCase):
         so that the list stays true.
         """
         errors = []
-        for name in ("fa_mhz", "fb_mhz"):
+        for name in names:
             short = read_figure(short_log, name)
             reference = read_figure(reference_log, name)
             error = step_error_pct(short, reference)
@@ -83,11 +86,13 @@ class CountTests(ProgressCase):
         long_run = simulate("centre_long", "ff_hot")
         self.compare(short, long_run, LONG_RUN_LIMIT_PCT, "centre_count_long_run")
 
-    def test_short_count_agrees_at_half_the_step(self):
-        self.report("extracted channel at tt, the bench's step and half the step with reltol 1e-5")
-        coarse = simulate("centre", "tt")
-        fine = simulate("centre_fine", "tt")
-        self.compare(coarse, fine, STEP_LIMIT_PCT, "centre_step")
+    def test_tuning_point_agrees_at_half_the_step(self):
+        self.report("extracted channel at tt, +20 mV, the bench's step and half the step with reltol 1e-5")
+        coarse = simulate("tuning_point", "tt")
+        fine = simulate("tuning_point_fine", "tt")
+        for count in ("tuning_count", "centre_count"):
+            with self.subTest(count=count):
+                self.compare(coarse, fine, STEP_LIMIT_PCT, f"{count}_step", (f"{count}_fa_mhz", f"{count}_fb_mhz"))
 
 
 if __name__ == "__main__":

@@ -27,7 +27,7 @@ SUPPLY = 3.3
 COMMON_MODE = 1.65
 EN_TIME = 0.1e-6
 RING_START = 0.25e-6
-EDGES = (2.2e-6, 3.9e-6)
+EDGES = (1.6e-6, 3.0e-6)
 RAMP = 10e-9
 LEVELS = (-0.020, 0.0, 0.020)
 
@@ -60,7 +60,8 @@ def made_up_run(currents_ua, stopped=(), edges=EDGES, en_time=EN_TIME, end=suppl
     generator = random.Random(7)
     columns = [[] for _ in supply.VECTORS]
     for t in times:
-        plateau = sum(1 for edge in edges if t > edge)
+        # A sample at an edge, within rounding of the time grid, is still on the plateau before it
+        plateau = sum(1 for edge in edges if t > edge + STEP / 100)
         start = max(starts[plateau], en_time)
 
         # Input with ramps between plateaus
@@ -278,9 +279,9 @@ class BrokenRunTests(Case):
         self.check_fails(self.write(lines), "expected time v(outa_p)")
 
     def test_truncated_within_a_line(self):
-        lines = self.lines()[:5001]
-        lines[5000] = lines[5000][:60]
-        self.check_fails(self.write(lines), "line 5001 has 4 columns, expected 7")
+        lines = self.lines()[:3001]
+        lines[3000] = lines[3000][:60]
+        self.check_fails(self.write(lines), "line 3001 has 4 columns, expected 7")
 
     def test_truncated_at_a_line(self):
         lines = self.lines()

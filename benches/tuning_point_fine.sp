@@ -1,13 +1,14 @@
-Channel at zero input from the disabled state, at half the step
+Channel at one tuning point, +20 mV, at half the step and reltol 1e-5
 
 * Channel on one supply, the reference current drawn from it
 xdut vdd 0 inp inn iref en outa_p outa_n outb_p outb_n channel
 vdd vdd 0 {vdd}
 iref vdd iref 1u
 
-* Both inputs at the common mode
-vinp inp 0 {vdd/2}
-vinn inn 0 {vdd/2}
+* Input at +20 mV, where ring A runs fastest and ring B slowest
+vcm cm 0 {vdd/2}
+vinp inp cm 10m
+vinn inn cm -10m
 
 * Counter input load
 caload_p outa_p 0 10f
@@ -15,16 +16,16 @@ caload_n outa_n 0 10f
 cbload_p outb_p 0 10f
 cbload_n outb_n 0 10f
 
-* EN low at the operating point, rising at 0.1 us
-ven en 0 pwl(0 0 0.1u 0 0.101u {vdd})
+* EN low at the operating point, rising at 0.02 us
+ven en 0 pwl(0 0 0.02u 0 0.021u {vdd})
 
 .control
 set num_threads=1
 option reltol=1e-5
-tran 0.25n 1.7u 0 0.25n
+tran 0.25n 2.5u 0 0.25n
 set wr_singlescale
 set wr_vecnames
-wrdata centre.txt v(outa_p) v(outa_n) v(outb_p) v(outb_n)
+wrdata tuning_point.txt v(outa_p) v(outa_n) v(outb_p) v(outb_n)
 quit
 .endc
 .end

@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""Figures of one tuning point, at the centre bench's count and at the tuning bench's"""
+
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import centre
+import tuning
+from channel_post import PERIODS, SETTLE, check_end, default_path, read_columns
+from frequency import MeasurementError
+
+# End of the transient of benches/tuning_point.sp and benches/tuning_point_fine.sp
+RUN_END = 2.5e-6
+
+# Counts by the name that prefixes their figures
+COUNTS = (("centre_count", SETTLE, PERIODS), ("tuning_count", tuning.SETTLE, tuning.PERIODS))
+
+
+def figures(times, columns):
+    """Return both rings' frequencies at each count as (name, value) pairs, and notes."""
+    values = []
+    notes = []
+    for prefix, settle, periods in COUNTS:
+        found, found_notes = centre.figures(times, columns, settle, periods)
+        notes += [f"{prefix} ({settle} settling, {periods} measured): {note}" for note in found_notes]
+        values += [(f"{prefix}_{name}", value) for name, value in found if name in ("fa_mhz", "fb_mhz")]
+    return values, notes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of a tuning point deck from its wrdata file.")
+    parser.add_argument("file", nargs="?", default=default_path("tuning_point.txt"),
+                        help="wrdata file of the deck (default: tuning_point.txt in $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    try:
+        times, columns = read_columns(arguments.file, centre.VECTORS)
+        check_end(arguments.file, times, RUN_END)
+        values, notes = figures(times, columns)
+    except MeasurementError as error:
+        print(f"tuning_point.py: error: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(note)
+    for name, value in values:
+        print(f"{name} = {value:.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
