@@ -6,8 +6,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from channel_post import FLOOR, PERIODS, SETTLE, check_end, default_path, read_columns
-from frequency import MeasurementError, measure, qualified_crossings
+from channel_post import FLOOR, PERIODS, SETTLE, default_path, print_figures
+from frequency import measure, qualified_crossings
 
 # Vectors of benches/centre.sp after the time
 VECTORS = ("v(outa_p)", "v(outa_n)", "v(outb_p)", "v(outb_n)")
@@ -57,19 +57,8 @@ def main(argv=None):
     parser.add_argument("--run-end", type=float, default=RUN_END, help="end of the deck's transient in seconds")
     arguments = parser.parse_args(argv)
 
-    try:
-        times, columns = read_columns(arguments.file, VECTORS)
-        check_end(arguments.file, times, arguments.run_end)
-        values, notes = figures(times, columns, arguments.settle, arguments.periods)
-    except MeasurementError as error:
-        print(f"centre.py: error: {error}", file=sys.stderr)
-        return 1
-
-    for note in notes:
-        print(note)
-    for name, value in values:
-        print(f"{name} = {value:.9g}" if name.endswith("_mhz") else f"{name} = {value:.6g}")
-    return 0
+    return print_figures("centre.py", arguments.file, VECTORS, arguments.run_end,
+                         lambda times, columns: figures(times, columns, arguments.settle, arguments.periods))
 
 
 if __name__ == "__main__":

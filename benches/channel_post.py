@@ -56,6 +56,35 @@ def default_path(name):
     return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
 
 
+# Printing a bench's figures
+
+def figure_text(name, value):
+    """A figure as printed: whole numbers as they are, frequencies to 9 digits, the rest to 6."""
+    if isinstance(value, int) and not isinstance(value, bool):
+        return f"{name} = {value:d}"
+    return f"{name} = {value:.9g}" if name.endswith("_mhz") else f"{name} = {value:.6g}"
+
+
+def print_figures(script, path, vectors, end, figures):
+    """Read a bench's wrdata file, print its notes and figures, and return the exit status.
+
+    figures(times, columns) returns the (name, value) pairs and the notes. A
+    file that cannot be read or measured prints one error line and returns 1.
+    """
+    try:
+        times, columns = read_columns(path, vectors)
+        check_end(path, times, end)
+        values, notes = figures(times, columns)
+    except MeasurementError as error:
+        print(f"{script}: error: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(note)
+    for name, value in values:
+        print(figure_text(name, value))
+    return 0
+
+
 # Input plateaus
 
 def find_plateau(vin, level, tolerance=1e-3):

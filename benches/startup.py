@@ -6,7 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from channel_post import FLOOR, check_end, default_path, read_columns
+from channel_post import FLOOR, default_path, print_figures
 from frequency import MeasurementError
 from ring_bench import NEVER_US, enable_edge, held_low, start_time
 
@@ -76,19 +76,7 @@ def main(argv=None):
                         help="wrdata file of benches/startup.sp (default: startup.txt in $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
 
-    try:
-        times, columns = read_columns(arguments.file, VECTORS)
-        check_end(arguments.file, times, RUN_END)
-        values, notes = figures(times, columns)
-    except MeasurementError as error:
-        print(f"startup.py: error: {error}", file=sys.stderr)
-        return 1
-
-    for note in notes:
-        print(note)
-    for name, value in values:
-        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    return print_figures("startup.py", arguments.file, VECTORS, RUN_END, figures)
 
 
 if __name__ == "__main__":

@@ -6,8 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from channel_post import (FLOOR, PERIODS, SETTLE, check_end, default_path, find_plateau, read_columns,
-                          time_mean)
+from channel_post import FLOOR, PERIODS, SETTLE, default_path, find_plateau, print_figures, time_mean
 from frequency import MeasurementError, qualified_crossings
 from ring_bench import enable_edge
 
@@ -90,19 +89,7 @@ def main(argv=None):
                         help="wrdata file of benches/supply.sp (default: supply.txt in $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
 
-    try:
-        times, columns = read_columns(arguments.file, VECTORS)
-        check_end(arguments.file, times, RUN_END)
-        values, notes = figures(times, columns)
-    except MeasurementError as error:
-        print(f"supply.py: error: {error}", file=sys.stderr)
-        return 1
-
-    for note in notes:
-        print(note)
-    for name, value in values:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("supply.py", arguments.file, VECTORS, RUN_END, figures)
 
 
 if __name__ == "__main__":

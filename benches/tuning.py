@@ -7,7 +7,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from channel_post import FLOOR, check_end, default_path, find_plateau, read_columns
+from channel_post import FLOOR, default_path, find_plateau, print_figures
 from frequency import MeasurementError, measure
 from tuning_decks import FORMS, levels, run_end
 
@@ -15,8 +15,9 @@ from tuning_decks import FORMS, levels, run_end
 VECTORS = ("v(outa_p)", "v(outa_n)", "v(outb_p)", "v(outb_n)", "v(inp)", "v(inn)")
 RINGS = (("A", "v(outa_p)", "v(outa_n)"), ("B", "v(outb_p)", "v(outb_n)"))
 
-# Qualified periods skipped after each step, while VBIAS and the tail gates
-# settle, and periods measured (benches/tuning_decks.py gives the reason)
+# Qualified periods skipped after each step of the short and long forms,
+# while VBIAS and the tail gates settle, and periods measured
+# (benches/tuning_decks.py gives the reason and each form's own count)
 SETTLE = 8
 PERIODS = 3
 
@@ -32,12 +33,12 @@ CURVES = ("A", "B", "A-B")
 
 # Straight-line fit
 
-def check_curve(inputs, values):
-    """Fail a curve that a line cannot be fitted to."""
+def check_curve(inputs, values, least):
+    """Fail a curve of fewer than least points, or one that a line cannot be fitted to."""
     if len(inputs) != len(values):
-        raise MeasurementError(f"{len(inputs)} inputs against {len(values)} frequencies")
-    if len(inputs) < 3:
-        raise MeasurementError(f"{len(inputs)} points, at least 3 are needed for a deviation from a line")
+        raise MeasurementError(f"{len(inputs)} inputs against {len(values)} values")
+    if len(inputs) < least:
+        raise MeasurementError(f"{len(inputs)} points, at least {least} are needed")
     for x, y in zip(inputs, values):
         for value in (x, y):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -47,8 +48,8 @@ def check_curve(inputs, values):
 
 
 def fit_line(inputs, values):
-    """Return the intercept and slope of the least-squares line through the points."""
-    check_curve(inputs, values)
+    """Return the intercept and slope of the least-squares line through two or more points."""
+    check_curve(inputs, values, 2)
     count = len(inputs)
     mean_x = sum(inputs) / count
     mean_y = sum(values) / count
@@ -59,7 +60,11 @@ def fit_line(inputs, values):
 
 
 def nonlinearity_pct(inputs, values):
-    """Largest deviation from the least-squares line, in percent of the line's span over the inputs."""
+    """Largest deviation from the least-squares line, in percent of the line's span over the inputs.
+
+    A line through two points has no deviation to show, so three are needed.
+    """
+    check_curve(inputs, values, 3)
     intercept, slope = fit_line(inputs, values)
     span = abs(slope) * (max(inputs) - min(inputs))
     deviation = max(abs(y - (intercept + slope * x)) for x, y in zip(inputs, values))
@@ -81,12 +86,12 @@ def worst(nonlinearities):
 
 # Plateaus
 
-def plateau_frequency(times, vd, first, last):
+def plateau_frequency(times, vd, first, last, settle=SETTLE):
     """Measure vd on one plateau with the shared detector's fixed counts."""
-    return measure(times[first:last + 1], vd[first:last + 1], FLOOR, SETTLE, PERIODS)
+    return measure(times[first:last + 1], vd[first:last + 1], FLOOR, settle, PERIODS)
 
 
-def figures(times, columns, inputs):
+def figures(times, columns, inputs, settle=SETTLE):
     """Return the bench's figures as (name, value) pairs and its notes."""
     vin = [high - low for high, low in zip(columns["v(inp)"], columns["v(inn)"])]
     differences = {ring: [high - low for high, low in zip(columns[pname], columns[nname])]
@@ -100,7 +105,7 @@ def figures(times, columns, inputs):
         first, last = find_plateau(vin, level, PLATEAU_TOLERANCE)
         name = f"{'m' if level < 0 else 'p' if level > 0 else ''}{abs(level) * 1e3:g}"
         for ring in ("A", "B"):
-            result = plateau_frequency(times, differences[ring], first, last)
+            result = plateau_frequency(times, differences[ring], first, last, settle)
             curves[ring].append(result.frequency)
             values.append((f"f{ring.lower()}_{name}_mhz", result.frequency / 1e6))
             if result.frequency <= 0:
@@ -136,23 +141,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of the tuning bench from its wrdata file.")
     parser.add_argument("file", nargs="?", help="wrdata file of the deck (default: FORM.txt in $SIGNOFF_DIR)")
     parser.add_argument("--form", choices=sorted(FORMS), default="tuning",
-                        help="tuning (9 plateaus, default) or tuning_long (41 plateaus)")
+                        help="tuning (9 plateaus, default), tuning_long (41 plateaus) or tuning_settled "
+                             "(9 plateaus of 4 us)")
     arguments = parser.parse_args(argv)
     path = arguments.file or default_path(f"{arguments.form}.txt")
 
-    try:
-        times, columns = read_columns(path, VECTORS)
-        check_end(path, times, run_end(arguments.form))
-        values, notes = figures(times, columns, levels(arguments.form))
-    except MeasurementError as error:
-        print(f"tuning.py: error: {error}", file=sys.stderr)
-        return 1
-
-    for note in notes:
-        print(note)
-    for name, value in values:
-        print(f"{name} = {value:.9g}" if name.endswith("_mhz") else f"{name} = {value:.6g}")
-    return 0
+    return print_figures("tuning.py", path, VECTORS, run_end(arguments.form),
+                         lambda times, columns: figures(times, columns, levels(arguments.form),
+                                                        FORMS[arguments.form][2]))
 
 
 if __name__ == "__main__":

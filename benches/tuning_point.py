@@ -8,8 +8,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import centre
 import tuning
-from channel_post import PERIODS, SETTLE, check_end, default_path, read_columns
-from frequency import MeasurementError
+from channel_post import PERIODS, SETTLE, default_path, print_figures
 
 # End of the transient of benches/tuning_point.sp and benches/tuning_point_fine.sp
 RUN_END = 2.5e-6
@@ -34,18 +33,7 @@ def main(argv=None):
     parser.add_argument("file", nargs="?", default=default_path("tuning_point.txt"),
                         help="wrdata file of the deck (default: tuning_point.txt in $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
-    try:
-        times, columns = read_columns(arguments.file, centre.VECTORS)
-        check_end(arguments.file, times, RUN_END)
-        values, notes = figures(times, columns)
-    except MeasurementError as error:
-        print(f"tuning_point.py: error: {error}", file=sys.stderr)
-        return 1
-    for note in notes:
-        print(note)
-    for name, value in values:
-        print(f"{name} = {value:.9g}")
-    return 0
+    return print_figures("tuning_point.py", arguments.file, centre.VECTORS, RUN_END, figures)
 
 
 if __name__ == "__main__":

@@ -51,8 +51,8 @@ The five cases were run as short schematic studies, which you can repeat with ``
      - With one feedback line cut, the ring latched at 6 uV of swing and met a relative swing target at once, and a dead ring read the 2.0 us run length and met the 2 us row.
      - breaks a row (startup)
      - An absolute swing floor of half the designed swing, hysteresis on crossings, and at least 4 us simulated after EN.
-     - ``tests/test_frequency.py`` runs the shared detector ``benches/frequency.py`` on simulated open-feedback, latched and stopped rings, which read 0. The ring bench times each stage from EN to its first qualified crossing with 4 us simulated after EN, for the ring alone. The channel's startup bench and the open-line fault are not built.
-     - partly covered, startup row and open-line fault open
+     - ``tests/test_frequency.py`` runs the shared detector ``benches/frequency.py`` on simulated open-feedback, latched and stopped rings, which read 0. The startup bench (``benches/startup.py``, tests in ``tests/test_startup.py``) times every stage of both rings of the extracted channel from EN to its first qualified crossing through the detector's band above the 0.5 V floor, with 4.1 us simulated after EN, and a stage that never crosses reads those 4.1 us. It gave 0.390, 0.384 and 0.395 us at tt, ss_cold and ff_hot in the CI run of commit d1fd728. The fault entry open_feedback_line (``tests/faults/open_feedback_line.patch``) cuts ring A's crossed feedback from stage 4's OUTN to stage 1's INP on metal4, and the faults check of ``signoff run signoff/channel.toml`` caught it on the startup row in that run: ring A's four stages read 4.10 us at every corner.
+     - covered
    * - DR-7, a stopped ring read 499 MHz
      - A bare zero-crossing measure counted solver noise on a stopped ring, so the doubled-tail fault failed the centre-frequency row only by that noise reading.
      - breaks a row (centre_frequency) and a fault entry
@@ -63,8 +63,8 @@ The five cases were run as short schematic studies, which you can repeat with ``
      - Default tolerances read 7.849 MHz against 7.805 MHz converged, and the error moved by 13.5 kHz between tuning points against a 9.1 kHz allowance.
      - margin on a row (tuning_linearity)
      - ``reltol=1e-4 rshunt=1e12`` in [spice], a 0.5 ns step cap, and a fixed count of periods after settling.
-     - ``make step-check`` (``tests/test_step_check.py``) holds the extracted four-stage ring at half the step and reltol = 1e-5 within 0.01%, and gave 0.002% at tt. The same check on a tuning point waits for the tuning bench.
-     - partly covered, tuning row open
+     - ``make step-check`` (``tests/test_step_check.py``) holds the extracted four-stage ring at half the step and reltol = 1e-5 within 0.01%, and gave 0.002% at tt. ``tests/test_centre_count.py`` runs the extracted channel at the tuning point of +20 mV (``benches/tuning_point.sp`` and ``benches/tuning_point_fine.sp``) and holds both rings within 0.01% at the tuning bench's count (0.0011%) and at the centre bench's (0.0013%).
+     - covered
    * - DR-9, doubled-tail fault depends on the design current
      - The fault added 6.4 uA at tt but 2.2 uA at ss_cold, where the tails drop into triode.
      - breaks a fault entry
@@ -75,8 +75,8 @@ The five cases were run as short schematic studies, which you can repeat with ``
      - With EN gating the diode gates, one output-diode node took 0.92 us to reach 99%, which with ring growth exceeds the 2 us row.
      - breaks a row (startup)
      - The bias mirror and the transconductor keep running, and EN switches only the ring tails and replicas.
-     - The bias mirror and the transconductor of the channel have no enable, and EN switches only the ring tails. The ring's replica now stays on while EN is low, so VBIAS holds its operating point. The startup bench at ss_cold on the extracted channel is not built.
-     - partly covered, startup row open
+     - The bias mirror and the transconductor of the channel have no enable, and EN switches only the ring tails. The ring's replica stays on while EN is low, so VBIAS holds its operating point. The startup bench on the extracted channel gave 0.384 us at ss_cold, and 0.390 and 0.395 us at tt and ff_hot, against the 2 us row.
+     - covered
    * - DR-11, mismatch budget on the pair instead of the current path
      - The transconductor tails, output diodes, tail devices, replica and input offset gave an estimated 3 sigma of 3.97% against the 4% row, and a sigma from 40 samples carries about 11% error.
      - margin on a row (ring_mismatch)
@@ -87,26 +87,26 @@ The five cases were run as short schematic studies, which you can repeat with ``
      - c·X/b = 0.03 spends the whole 1% row on the ring, whose own curvature gave 0.74% at ±10%.
      - margin on a row (tuning_linearity)
      - At most half the row for the ring's curvature (revised by DR-17).
-     - The tuning bench is not built.
-     - open, with the tuning row
+     - The tuning bench (``benches/tuning.py``, tests in ``tests/test_tuning.py``) runs the extracted channel at tt, ss_cold and ff_hot in the sign-off, and the long form of 41 plateaus and the settled form run outside CI (Channel, section Tuning). In the CI run of commit d1fd728 the worse ring read 0.585, 0.624 and 0.615% at tt, ss_cold and ff_hot, above half the row, which DR-17 revised to 0.7% a ring; a settled form with 4 us plateaus gives 0.556, 0.607 and 0.539%.
+     - covered
    * - DR-13, CI could not finish in 60 minutes
      - The planned runs came to about 64 minutes on 2 cores before DRC, LVS and the primitives.
      - breaks the CI budget
      - Stepped input plateaus, one centre bench for two rows, fixed short-form counts, and a run-count table in the plan.
-     - ``.ci/run`` runs the tests beside the sign-off and was timed on a clean clone under ``taskset -c 0,1`` and took 38 minutes 13 seconds for commit a46f3cd, with 367 tests and the sign-off run's 120 mismatch samples, against the 45-minute budget. The tests took 12 minutes beside the sign-off, the spec check 33 minutes and the faults check 5 minutes.
+     - ``.ci/run`` runs the tests beside the sign-off and was timed on a clean clone under ``taskset -c 0,1``. For commit d1fd728, with 409 tests, the 120 mismatch samples and the new tuning and startup rows, it took 41 minutes 2 seconds against the 45-minute budget, while the machine's other cores ran other simulations. The spec check took 37 minutes and the faults check 3.5 minutes. The centre and supply benches were shortened for it (EN at 0.02 us, 1.55 and 4.4 us runs).
      - covered for this release
    * - Second review, case 1: ring lock near balance
      - Coupling of 0.1 fF between the rings locks inputs within about 78 uV of balance, and a short transient cannot show a lock that takes about 76 us to pull in.
      - a dead zone that no row shows
      - Keep the extracted capacitance between ring A and ring B nets below 2.5 aF, with a grounded guard ring between the rings.
-     - ``tests/test_channel_coupling.py`` extracts the channel and ``benches/coupling.py`` sums the capacitance between ring A and ring B nets, failing above 2.5 aF. The extracted channel holds none within Magic's 8 um coupling reach, after ring A was placed 5 um further from ring B (Channel, section Layout). Coupling through the substrate and the supplies is not bounded by this check, and the near-balance locking study is not done.
-     - covered for the extracted capacitance, locking study open
+     - ``tests/test_channel_coupling.py`` extracts the channel and ``benches/coupling.py`` sums the capacitance between ring A and ring B nets, failing above 2.5 aF. The extracted channel holds none within Magic's 8 um coupling reach, after ring A was placed 5 um further from ring B (Channel, section Layout). Coupling through the substrate and the supplies is not bounded by this check. The near-balance study (``studies/near_balance/run.sh``, Channel, section Locking near balance) ran the extracted channel at tt for 80 us at the balance point and 200 uV either side, at three relative phases of the rings: fA - fB followed the input at 21.43 Hz/uV within 0.04% at every phase, so no lock shows, and any pull is below about 2 Hz (0.1 uV of input). Substrate coupling and the other corners were not run.
+     - covered at tt for the extracted netlist
    * - Second review, case 2: balanced disabled state
      - With only stage 1's N output pulled low, stage 1 held 0.2 to 3 uV while EN was low, a balanced state in which a simulated ring can sit.
      - margin on a row (startup)
      - Pull the N output of every stage low while EN is low, which gave a start within 0.65 us at every corner in the study.
-     - The ring cell has a pull-down on every stage's N output. The ring bench prints each stage's differential voltage before EN rises at every corner, and each must show the N output low. The same check on both rings in the startup bench is not built.
-     - partly covered, startup row open
+     - The ring cell has a pull-down on every stage's N output. The ring bench and the channel's startup bench print each stage's differential voltage before EN rises at every corner, and each must be at least the 0.5 V floor, or the start reads the time simulated after EN. On the extracted channel every stage of both rings holds 2.995 to 3.595 V, about the supply, and both rings start within 0.395 us.
+     - covered
    * - Second review, case 3: ripple bench passes by symmetry
      - A nominal channel cancels the rings' supply dependence at zero input. With the allowed 4% mismatch a ripple step gave 70.6 dB at zero input but 61.9 dB at +20 mV.
      - breaks a bench (supply_ripple)
@@ -135,20 +135,20 @@ The five cases were run as short schematic studies, which you can repeat with ``
      - The 0.5 ns step cap made the proxy 1.85 times slower, so the budget came to about 68 minutes on 2 cores.
      - breaks the CI budget
      - Budget at 9 s per simulated microsecond, a centre run of about 2 us from a deterministic start, and stretch rows at tt only in CI.
-     - The centre bench runs 1.7 us from the disabled state, 2 settling and 3 measured periods, because each extracted centre run costs about 30 s of one core in CI and the mismatch row asks for 120 (Channel, section Measurement window). Guard-ring contacts on every sixteenth piece and wider fingers in the arrays cut the extracted channel from 17751 to 8133 resistors and from 347 to 229 devices. Stretch rows run at tt only in CI. The CI run of commit a46f3cd took 38 minutes 13 seconds under ``taskset -c 0,1``.
+     - The centre bench runs 1.7 us from the disabled state, 2 settling and 3 measured periods, because each extracted centre run costs about 30 s of one core in CI and the mismatch row asks for 120 (Channel, section Measurement window). Guard-ring contacts on every sixteenth piece and wider fingers in the arrays cut the extracted channel from 17751 to 8133 resistors and from 347 to 229 devices. Stretch rows run at tt only in CI. The CI run of commit d1fd728 took 41 minutes 2 seconds under ``taskset -c 0,1``, with the tuning bench's 24.5 us at each corner.
      - covered
    * - DR-16, centre window too short for the detector's counts
      - The rings give 15 to 18 qualified periods in 2.5 us after EN, so 10 settling and 20 measured periods read 0 at every corner.
      - breaks a bench and a binding row
      - About 3 settling and 7 measured periods in the centre and tuning benches.
-     - The centre bench reads 2 settling and 3 measured periods in 1.7 us. ``tests/test_centre_count.py`` holds that count against a 5.4 us run of the extracted channel at ff_hot, which it misses at 0.73% against 0.05% (listed as strand:misses:centre_count_long_run), and runs the step check at that count, which it meets at 0.0009% against 0.01%.
-     - partly covered, count test a listed miss
+     - The centre bench reads 2 settling and 3 measured periods in 1.55 us. ``tests/test_centre_count.py`` holds that count against a 5.4 us run of the extracted channel at ff_hot, which it misses at 0.73% against 0.05% (listed as strand:misses:centre_count_long_run), and runs the step check at that count on the tuning point of +20 mV, which it meets at 0.0013% against 0.01%. The tuning bench reads 3 periods after 8 on plateaus of 2.5 us, because VBIAS settles with 0.45 to 0.6 us (Channel, section Tuning), and a settled form of 4 us plateaus holds that count.
+     - partly covered, centre count test a listed miss
    * - DR-17, mirror ratio does not set the modulation depth
      - The depth is Gm·X/I0. A 100 kOhm resistor gave ±7.9 to 9.2% depth and 0.65 to 0.74% nonlinearity for ring A.
      - margin on a row (tuning_linearity)
      - Size the resistor for the depth at its low corner, and give each ring up to 0.7% of the row.
-     - The resistor is seven res_high_po units of 25 kOhm at tt. The depth bench gave ±7.00, ±7.20 and ±7.02% at tt, ss_cold and ff_hot on the schematic, largest at ss_cold where I0 falls most. The tuning bench is not built.
-     - partly covered, tuning row open
+     - The resistor is seven res_high_po units of 25 kOhm at tt. The depth bench gave ±7.00, ±7.20 and ±7.02% at tt, ss_cold and ff_hot on the schematic, largest at ss_cold where I0 falls most. The tuning bench on the extracted channel gave 0.585, 0.624 and 0.615% for the worse ring and 0.071, 0.038 and 0.086% for fA - fB at tt, ss_cold and ff_hot in the CI run of commit d1fd728, within the 0.7% a ring; the long form of 41 plateaus reads up to 0.689% (ring B at ss_cold). At the crossing of ss devices with low resistors (depth ±8.66%) ring A reads 0.80%, above the allowance but within the row (Channel, section Corner crossings).
+     - covered at the specification's corners, above the allowance at one crossing
    * - DR-18, 64 um2 units miss 1% sigma at ss_cold
      - Forty seeds a corner with every current-path unit at 64 um2 gave 0.95%, 1.12% and 0.83% sigma at tt, ss_cold and ff_hot, and the replica feed (sensitivity 0.59) dominates.
      - margin on a row (ring_mismatch)

@@ -85,8 +85,8 @@ def axis(low, high, count=5):
 
 
 def panel(top, xs, series, ylabel, xlabel):
-    """SVG elements of one panel: series is a list of (name, values)."""
-    ys = [y for _, values in series for y in values]
+    """SVG elements of one panel: series is a list of (curve, label, values)."""
+    ys = [y for _, _, values in series for y in values]
     yticks = axis(min(ys), max(ys))
     xticks = axis(min(xs), max(xs), 8)
     x0, x1 = xticks[0], xticks[-1]
@@ -109,8 +109,8 @@ def panel(top, xs, series, ylabel, xlabel):
     parts.append(f'<text x="{LEFT + inner / 2}" y="{top + PANEL + 36}" text-anchor="middle">{xlabel}</text>')
     parts.append(f'<text x="18" y="{top + PANEL / 2}" text-anchor="middle" '
                  f'transform="rotate(-90 18 {top + PANEL / 2})">{ylabel}</text>')
-    for row, (name, values) in enumerate(series):
-        colour = COLOURS[name.split()[0]]
+    for row, (curve, name, values) in enumerate(series):
+        colour = COLOURS[curve]
         points = " ".join(f"{px(x):.1f},{py(y):.1f}" for x, y in zip(xs, values))
         parts.append(f'<polyline points="{points}" fill="none" stroke="{colour}" stroke-width="1.5"/>')
         for x, y in zip(xs, values):
@@ -125,13 +125,13 @@ def picture(inputs, fa, fb, title):
     difference = [a - b for a, b in zip(fa, fb)]
     top = TOP
     parts = [f'<text x="{WIDTH / 2}" y="18" text-anchor="middle" font-weight="bold">{title}</text>']
-    parts += panel(top, mv, [("A", [f / 1e6 for f in fa]), ("B", [f / 1e6 for f in fb])],
+    parts += panel(top, mv, [("A", "ring A", [f / 1e6 for f in fa]), ("B", "ring B", [f / 1e6 for f in fb])],
                    "frequency (MHz)", "input (mV)")
     second = top + PANEL + GAP
     series = []
-    for name, values in (("A", fa), ("B", fb), ("A-B", difference)):
-        label = f"{name} {'fA - fB ' if name == 'A-B' else 'ring '}{nonlinearity_pct(inputs, values):.3f}%"
-        series.append((label, deviations(inputs, values)))
+    for curve, name, values in (("A", "ring A", fa), ("B", "ring B", fb), ("A-B", "fA - fB", difference)):
+        label = f"{name}, nonlinearity {nonlinearity_pct(inputs, values):.3f}%"
+        series.append((curve, label, deviations(inputs, values)))
     parts += panel(second, mv, series, "deviation from line (% of span)", "input (mV)")
     height = second + PANEL + 50
     body = "\n".join(parts)

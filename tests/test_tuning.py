@@ -168,7 +168,7 @@ class DeckTests(ProgressCase):
             self.report(f"{form}: {len(levels)} plateaus, {len(tuning_decks.levels(form))} measured")
             self.assertEqual(len(set(levels)), len(levels))
             self.assertEqual(levels[1:], tuning_decks.levels(form))
-            self.assertEqual(len(tuning_decks.levels(form)), {"tuning": 9, "tuning_long": 41}[form])
+            self.assertEqual(len(tuning_decks.levels(form)), {"tuning": 9, "tuning_long": 41, "tuning_settled": 9}[form])
             for (_, _, stop), (_, start, _) in zip(plateaus, plateaus[1:]):
                 self.assertAlmostEqual(start - stop, tuning_decks.RAMP)
 
@@ -223,6 +223,14 @@ class RunTests(ProgressCase):
         self.assertEqual(values[1:], [tuning.FAILED_NONLINEARITY] * 2)
         self.assertLess(values[0], 0.01)
         self.assertEqual(printed(run.stdout, "fb_0_mhz"), [0.0])
+
+    def test_settled_form_reads_its_own_schedule(self):
+        times, columns = made_up_run(curve(PARABOLA_C_OVER_B), curve(0.0, sign=-1), form="tuning_settled")
+        run = run_post(write_run(self.folder.name, times, columns, name="tuning_settled.txt"), "--form", "tuning_settled")
+        self.assertEqual(run.returncode, 0, run.stderr)
+        values = printed(run.stdout, "nonlin_pct")
+        self.report(f"nonlin_pct {values}")
+        self.assertAlmostEqual(values[0], PARABOLA_PCT, delta=0.01)
 
     def test_missing_plateau_fails(self):
         times, columns = made_up_run(curve(0.0), curve(0.0, sign=-1), drop=8)

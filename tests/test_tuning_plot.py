@@ -60,8 +60,8 @@ class PlotTests(ProgressCase):
         text = svg.read_text()
         self.assertEqual(text.count("<polyline"), 5)
         # c/b = 0.01 per mV for ring A: 7/120 of 100 percent, as the tuning tests work it by hand
-        self.assertIn("A ring 5.833%", text)
-        self.assertIn("B ring 0.000%", text)
+        self.assertIn("ring A, nonlinearity 5.833%", text)
+        self.assertIn("ring B, nonlinearity 0.000%", text)
 
     def test_garbled_figure_fails(self):
         run, svg = self.run_plot(post_log(LEVELS, FA, FB).replace("fa_p5_mhz = 5.5525", "fa_p5_mhz = 5.5x25"))
