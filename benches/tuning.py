@@ -15,10 +15,10 @@ from tuning_decks import FORMS, levels, run_end
 VECTORS = ("v(outa_p)", "v(outa_n)", "v(outb_p)", "v(outb_n)", "v(inp)", "v(inn)")
 RINGS = (("A", "v(outa_p)", "v(outa_n)"), ("B", "v(outb_p)", "v(outb_n)"))
 
-# Qualified periods skipped after each step of the short and long forms,
-# while VBIAS and the tail gates settle, and periods measured
+# Qualified periods skipped after each step of the short form, while VBIAS
+# and the tail gates settle, and periods measured on every form
 # (benches/tuning_decks.py gives the reason and each form's own count)
-SETTLE = 8
+SETTLE = FORMS["tuning"][2]
 PERIODS = 3
 
 # A plateau's input must stay this close to its level, well under the long form's 1 mV step
