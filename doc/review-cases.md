@@ -35,7 +35,7 @@ Two probe rings run side by side. Ring B's tail and replica currents are 3% or 1
 
 The lock range scales with the coupling within 5% between the two runs, at 0.27% of f0 per fF. At 0.1 fF it is 0.027% of f0 (2.1 kHz), so inputs within 78 uV of the balance point read as no change. The case estimated 0.07%, which is 2.6 times too large, but the dead zone is still 39 times the 2 uVrms noise row. The balance point lies inside the input range whenever the rings meet their mismatch row, because 4% of f0 corresponds to 11.6 mV of input.
 
-The verdict is that the case holds for the plan. The suggested extracted run cannot show the lock, though. The pull-in time constant at 0.1 fF is 1/(2π × 2.1 kHz), about 76 us, so a 3 us run started at several phases shows only the free-running spread.
+The verdict is that the case holds for the plan. The suggested extracted run cannot show the lock, though. The pull-in time constant at 0.1 fF is 1/(2π × 2.1 kHz), about 76 us, so a 3 us run started at several phases shows only the free-running spread. A later study ran the extracted channel near its balance point for 80 us at three relative phases, and fA - fB followed the input at every phase (Channel, section Locking near balance).
 
 **Fix.** Bound the coupling instead of simulating the lock. A script of the centre bench reads the extracted channel netlist, sums every capacitance between a ring A net and a ring B net, and multiplies the sum by 0.27% of f0 per fF. The layout keeps the two rings apart with a grounded guard ring between them.
 
