@@ -93,8 +93,8 @@ The five cases were run as short schematic studies, which you can repeat with ``
      - The planned runs came to about 64 minutes on 2 cores before DRC, LVS and the primitives.
      - breaks the CI budget
      - Stepped input plateaus, one centre bench for two rows, fixed short-form counts, and a run-count table in the plan.
-     - ``.ci/run`` runs the tests beside the sign-off and was timed on a clean clone under ``taskset -c 0,1``. For commit 5e37913, with 426 tests, the 120 mismatch samples and the tuning and startup rows, it took 35 minutes 56 seconds against the 45-minute budget. The spec check took 31 minutes and the faults check 5 minutes, with the tests beside them in the first part of the spec check. The centre and supply benches were shortened for it (EN at 0.02 us, 1.55 and 4.4 us runs).
-     - covered for this release
+     - ``.ci/run`` runs the tests beside the sign-off and was timed on a clean clone under ``taskset -c 0,1``. With 426 tests, the 120 mismatch samples and the tuning and startup rows it took 35 minutes 56 seconds for commit 5e37913, and 48 minutes 29 seconds and 41 minutes 32 seconds in two runs of commit 0fe3786, which runs the same work, against the 45-minute budget. The spec check took 31 to 43 minutes and the faults check 5 minutes, with the tests beside them in the first part of the spec check. The same extracted runs took up to a third longer from one run to the next, so the budget holds in two of the three runs and has no margin; the run over budget is listed as strand:misses:ci_budget. The centre and supply benches were shortened for it (EN at 0.02 us, 1.55 and 4.4 us runs).
+     - partly covered, one timed run of three over budget (a listed miss)
    * - Second review, case 1: ring lock near balance
      - Coupling of 0.1 fF between the rings locks inputs within about 78 uV of balance, and a short transient cannot show a lock that takes about 76 us to pull in.
      - a dead zone that no row shows
@@ -135,7 +135,7 @@ The five cases were run as short schematic studies, which you can repeat with ``
      - The 0.5 ns step cap made the proxy 1.85 times slower, so the budget came to about 68 minutes on 2 cores.
      - breaks the CI budget
      - Budget at 9 s per simulated microsecond, a centre run of about 2 us from a deterministic start, and stretch rows at tt only in CI.
-     - The centre bench runs 1.7 us from the disabled state, 2 settling and 3 measured periods, because each extracted centre run costs about 30 s of one core in CI and the mismatch row asks for 120 (Channel, section Measurement window). Guard-ring contacts on every sixteenth piece and wider fingers in the arrays cut the extracted channel from 17751 to 8133 resistors and from 347 to 229 devices. Stretch rows run at tt only in CI. The CI run of commit 5e37913 took 35 minutes 56 seconds under ``taskset -c 0,1``, with the tuning bench's 24.5 us at each corner.
+     - The centre bench runs 1.55 us from the disabled state, 2 settling and 3 measured periods, because each extracted centre run costs about 30 s of one core in CI and the mismatch row asks for 120 (Channel, section Measurement window). Guard-ring contacts on every sixteenth piece and wider fingers in the arrays cut the extracted channel from 17751 to 8133 resistors and from 347 to 229 devices. Stretch rows run at tt only in CI. The CI runs of commits 5e37913 and 0fe3786 took 35 minutes 56 seconds, 48 minutes 29 seconds and 41 minutes 32 seconds under ``taskset -c 0,1``, with the tuning bench's 24.5 us at each corner.
      - covered
    * - DR-16, centre window too short for the detector's counts
      - The rings give 15 to 18 qualified periods in 2.5 us after EN, so 10 settling and 20 measured periods read 0 at every corner.
