@@ -7,6 +7,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from channel_post import figure_text
 from frequency import MeasurementError, check_samples, measure, qualified_crossings, read_wrdata
 
 # Half the designed differential swing of 1 V
@@ -211,10 +212,7 @@ def main(argv=None):
     for note in notes:
         print(note)
     for name, value in values:
-        text = f"{value:d}" if isinstance(value, int) else f"{value:.6g}"
-        if name == "f_mhz":
-            text = f"{value:.9g}"
-        print(f"{name} = {text}")
+        print(figure_text(name, value))
     return 0
 
 

@@ -8,7 +8,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from channel_post import FLOOR, check_end, default_path, read_columns
+from channel_post import FLOOR, default_path, print_figures
 from frequency import MeasurementError, qualified_crossings
 from tuning import fit_line
 
@@ -32,12 +32,11 @@ SHIFT_SPAN = 1e-6
 
 # Reading a run
 
-def read_rings(path):
-    """Return the time and the differential outputs of ring A and ring B."""
-    times, columns = read_columns(path, VECTORS)
+def rings(columns):
+    """Return the differential outputs of ring A and ring B from a run's columns."""
     ring_a = [high - low for high, low in zip(columns["v(outa_p)"], columns["v(outa_n)"])]
     ring_b = [high - low for high, low in zip(columns["v(outb_p)"], columns["v(outb_n)"])]
-    return times, ring_a, ring_b
+    return ring_a, ring_b
 
 
 # Crossings in a window
@@ -233,20 +232,9 @@ def main(argv=None):
         print(f"residual_hz = {residual:.6g}")
         return 0
 
-    try:
-        times, ring_a, ring_b = read_rings(arguments.file)
-        check_end(arguments.file, times, arguments.run_end)
-        values, notes = figures(times, ring_a, ring_b, arguments.start, arguments.pulse, arguments.least)
-    except MeasurementError as error:
-        print(f"analyse.py: error: {error}", file=sys.stderr)
-        return 1
-
-    for note in notes:
-        print(note)
-    for name, value in values:
-        print(f"{name} = {value:.10g}")
-    return 0
-
+    return print_figures("analyse.py", arguments.file, VECTORS, arguments.run_end,
+                         lambda times, columns: figures(times, *rings(columns), arguments.start,
+                                                        arguments.pulse, arguments.least))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -131,7 +131,7 @@ The kick's shift is the change of lag between 1 to 2 us and 2.5 to 3.5 us, after
 
 ### Results
 
-The figures below come from the run of `JOBS=3 studies/near_balance/run.sh` for this release. After it, `analyse.py` took its file reading and its straight-line fit from `benches/channel_post.py` and `benches/tuning.py`, which do the same arithmetic; its tests were rerun, the study was not.
+The figures below come from the run of `JOBS=3 studies/near_balance/run.sh` for this release. After it, `analyse.py` took its file reading, its printing and its straight-line fit from `benches/channel_post.py` and `benches/tuning.py`. The arithmetic is the same, but the figures are now printed to 6 significant digits (9 for those in MHz) instead of 10, so a rerun prints the step 1 differences to 0.1 Hz. Its tests were rerun, the study was not.
 
 Step 1 gave the following differences.
 
