@@ -63,7 +63,8 @@ $(TUNING_LONG): build/mag/channel.mag benches/tuning_long.sp benches/tuning.py b
 doc/tuning.svg: $(TUNING_LONG) doc/tuning_plot.py
 	python3 doc/tuning_plot.py $(TUNING_LONG) $@ "Extracted channel at tt, 41 plateaus (bench tuning_long)"
 
-test:
+# The tests extract and simulate the built layouts and netlists
+test: all
 	tests/run
 
 signoff: all
