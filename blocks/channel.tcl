@@ -12,7 +12,7 @@ addpath [file join $build mag]
 
 set ring_labels {TAIL_GATE EN VDD VSS OUTP OUTN S1P S1N S2P S2N S3P S3N S4P S4N}
 set gm_labels {INP INN PBIAS TG_A TG_B VDD VSS}
-set bias_labels {IREF PBIAS VDD VSS}
+set bias_labels {IREF PBIAS VSS}
 foreach {cell labels} [list ring $ring_labels gm $gm_labels bias $bias_labels] {
     dict set boxes $cell cell [cell_box $cell cell]
     foreach label $labels {
@@ -102,6 +102,9 @@ set gm_pbias [mapped $gm PBIAS]
 lassign [dict get $boxes bias cell] bx1 by1 bx2 by2
 set bias_x [expr {[centre $gm_pbias x] - [centre [dict get $boxes bias PBIAS] x] + $bx1}]
 set bias_x [expr {round($bias_x / 0.005) * 0.005}]
+if {$bias_x < 0 || $bias_x + $bx2 - $bx1 > $gm_width} {
+    error "the bias mirror reaches out of the column, from $bias_x um over [expr {$bx2 - $bx1}] um"
+}
 set bias [put bias v $bias_x [expr {$gm_height + $gap}]]
 set bias_pbias [mapped $bias PBIAS]
 
@@ -201,8 +204,7 @@ foreach placement [list $ring_a $ring_b] {
     via3 $x_en $en_y
     lappend en_ys $en_y
 }
-set top [lindex [mapped $bias cell] 3]
-riser $x_en [tcl::mathfunc::min {*}$en_ys] [expr {$top - 0.17}]
+riser $x_en {*}[riser_span [tcl::mathfunc::min {*}$en_ys] [tcl::mathfunc::max {*}$en_ys]]
 
 # VDD from each ring's n+ ring and the transconductor's to a riser in the lane
 set vdd_ys {}
@@ -219,22 +221,6 @@ via1 [centre $gm_vdd x] $y
 jog $y $x_vdd [centre $gm_vdd x] $x_vdd
 lappend vdd_ys $y
 riser $x_vdd [tcl::mathfunc::min {*}$vdd_ys] [tcl::mathfunc::max {*}$vdd_ys]
-
-# Join the n-wells and n+ rings of the transconductor and the bias mirror
-#
-# Two HV n-wells closer than 2 um must merge (nwell.8), so the gap between
-# the two cells is filled with n-well where they face each other.
-set bias_box [mapped $bias cell]
-set gm_box [mapped $gm cell]
-set well_left [expr {max([lindex $bias_box 0], [lindex $gm_box 0])}]
-set well_right [expr {min([lindex $bias_box 2], [lindex $gm_box 2])}]
-paint_rect nwell $well_left [lindex $gm_box 3] $well_right [lindex $bias_box 1]
-set bias_vdd [mapped $bias VDD]
-set strap_bottom [expr {[lindex $gm_box 3] - 0.35 - $ring_width}]
-set strap_top [expr {[lindex $bias_box 1] + 0.35 + $ring_width}]
-foreach x [list [expr {$well_left + 1.0}] [expr {$well_right - 2.0}]] {
-    paint_rect m1 $x $strap_bottom [expr {$x + 1.0}] $strap_top
-}
 
 # VSS of the bias mirror, from its p+ ring on top to ring A's p+ ring
 set bias_vss [mapped $bias VSS]
@@ -270,7 +256,7 @@ port_on INP m2 $gm_inp
 port_on INN m2 $gm_inn
 set bias_iref [mapped $bias IREF]
 port_on IREF m3 $bias_iref
-port_on EN m3 [list [expr {$x_en - 0.17}] [expr {$top - 0.5}] [expr {$x_en + 0.17}] [expr {$top - 0.17}]]
+port_on EN m3 [list [expr {$x_en - 0.17}] [expr {[tcl::mathfunc::max {*}$en_ys] - 0.5}] [expr {$x_en + 0.17}] [tcl::mathfunc::max {*}$en_ys]]
 port_on VDD m3 [list [expr {$x_vdd - 0.17}] [expr {[tcl::mathfunc::max {*}$vdd_ys] - 0.5}] [expr {$x_vdd + 0.17}] [tcl::mathfunc::max {*}$vdd_ys]]
 lassign [dict get $ring_b_guard outer] x1 y1
 port_on VSS m1 [list $x1 $y1 [expr {$x1 + 1.0}] [expr {$y1 + $ring_width}]]

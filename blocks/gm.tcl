@@ -22,7 +22,9 @@ load gm -force
 # middle, and each unit stands on a unit of the same device and nets in
 # the row below, so that stacked pads join with one strap. TG_A is the
 # drain of the outer pair units and the gate of the outer diodes, TG_B
-# that of the middle ones, and dummies part the A and B diodes.
+# that of the middle ones, and dummies part the A and B diodes. The
+# PMOS diode MPD, one unit of the tails' stacking, stands at the centre
+# of the PMOS rows, so that it shares the tails' centroid.
 set pmos_dummy {dummy pfet_w16_l4_dummy VDD VDD VDD}
 set nmos_dummy {dummy nfet_w8_l8_dummy VSS VSS VSS}
 set rows [dict create \
@@ -36,12 +38,12 @@ set rows [dict create \
         {MDA4 nfet_w8_l8 DA3 VSS TG_A} $nmos_dummy] \
     pmos_low [list $pmos_dummy \
         {MINA pfet_w16_l4 TG_A SA INN} {MTA1 pfet_w16_l8 VDD TA1 PBIAS} {MTB1 pfet_w16_l8 TB1 VDD PBIAS} \
-        {MINB pfet_w16_l4 SB TG_B INP} {MINB pfet_w16_l4 TG_B SB INP} \
+        {MINB pfet_w16_l4 SB TG_B INP} {MPD1 pfet_w16_l8 VDD TP1 PBIAS} {MINB pfet_w16_l4 TG_B SB INP} \
         {MTB1 pfet_w16_l8 VDD TB1 PBIAS} {MTA1 pfet_w16_l8 TA1 VDD PBIAS} {MINA pfet_w16_l4 SA TG_A INN} \
         $pmos_dummy] \
     pmos_high [list $pmos_dummy \
         {MINA pfet_w16_l4 TG_A SA INN} {MTA2 pfet_w16_l8 SA TA1 PBIAS} {MTB2 pfet_w16_l8 TB1 SB PBIAS} \
-        {MINB pfet_w16_l4 SB TG_B INP} {MINB pfet_w16_l4 TG_B SB INP} \
+        {MINB pfet_w16_l4 SB TG_B INP} {MPD2 pfet_w16_l8 PBIAS TP1 PBIAS} {MINB pfet_w16_l4 TG_B SB INP} \
         {MTB2 pfet_w16_l8 SB TB1 PBIAS} {MTA2 pfet_w16_l8 TA1 SA PBIAS} {MINA pfet_w16_l4 SA TG_A INN} \
         $pmos_dummy]]
 set flips {nmos_low 0 nmos_high 1 pmos_low 0 pmos_high 0}
@@ -49,6 +51,8 @@ set flips {nmos_low 0 nmos_high 1 pmos_low 0 pmos_high 0}
 # Matched pairs, each the devices of its two sides
 set matched {
     tail {{MTA1 MTA2} {MTB1 MTB2}}
+    {bias diode and tail A} {{MPD1 MPD2} {MTA1 MTA2}}
+    {bias diode and tail B} {{MPD1 MPD2} {MTB1 MTB2}}
     pair {MINA MINB}
     diode {{MDA1 MDA2 MDA3 MDA4} {MDB1 MDB2 MDB3 MDB4}}
 }
@@ -69,7 +73,7 @@ proc row_length {row} {
 # thick-oxide marker 0.215 um beyond a p+ ring and 0.35 um beyond an
 # n+ ring's n-well, and the markers must stay 0.7 um apart (hvi.2a), so
 # the rings are 1.3 um apart.
-set margin 0.6
+set margin 0.3
 set ring_gap 1.3
 set ring_width $strand_tile::ring_width
 set nwell_margin $strand_tile::nwell_margin
@@ -83,8 +87,13 @@ set tap_offset 17.33
 set top_clearance 0.14
 
 # Rings
-set nmos_inner_width [expr {ceil([row_length nmos_low] + 2 * $margin - 1e-9)}]
+#
+# The resistor's ring shares its left side with the NMOS ring and must
+# stay ring_gap from the wider PMOS ring, so the NMOS ring reaches past
+# the PMOS ring by that much.
 set pmos_inner_width [expr {ceil([row_length pmos_low] + 2 * $margin - 1e-9)}]
+set nmos_inner_width [expr {ceil(max([row_length nmos_low] + 2 * $margin, \
+    $pmos_inner_width + $ring_width + $ring_gap) - 1e-9)}]
 
 # NMOS region at the bottom
 set nmos_inner_bottom $ring_width
@@ -262,8 +271,7 @@ foreach index {1 6} {
 
 # PMOS rows
 
-# Join the stacked pads of one net, and neighbouring pads of one net in
-# the upper row and of TG_B in both
+# Join the stacked pads of one net, and neighbouring pads of one net
 set pmos_count [dict get $terminals pmos_low,count]
 for {set index 1} {$index < $pmos_count - 1} {incr index} {
     foreach side {L R} {
@@ -272,8 +280,12 @@ for {set index 1} {$index < $pmos_count - 1} {incr index} {
         }
     }
 }
-foreach {row index} {pmos_high 1 pmos_high 3 pmos_high 4 pmos_high 5 pmos_high 7 pmos_low 4} {
-    jumper $row $index
+foreach row {pmos_low pmos_high} {
+    for {set index 1} {$index < $pmos_count - 2} {incr index} {
+        if {[pad_net $row $index R] eq [pad_net $row [expr {$index + 1}] L]} {
+            jumper $row $index
+        }
+    }
 }
 
 # Take the lower row's VDD pads down to the ring
@@ -285,6 +297,27 @@ for {set index 1} {$index < $pmos_count - 1} {incr index} {
         }
     }
 }
+
+# Return the index of a device's unit in a row
+proc unit_index {row device} {
+    global rows
+    set index [lsearch -index 0 [dict get $rows $row] $device]
+    if {$index < 0} {
+        error "row $row has no unit of $device"
+    }
+    return $index
+}
+
+# Join the diode's drain to its gate between the rows
+set diode_index [unit_index pmos_high MPD2]
+if {[unit_index pmos_low MPD1] != $diode_index} {
+    error "MPD1 and MPD2 do not stand on one another"
+}
+lassign [terminal pmos_high $diode_index L] net x y1 y2
+if {$net ne "PBIAS" || [pad_net pmos_high $diode_index G] ne "PBIAS"} {
+    error "MPD2's left pad and gate are not both PBIAS"
+}
+paint_rect m1 [expr {$x - 0.14}] $y1 [expr {[pad_x pmos_high $diode_index G] + 0.14}] $y2
 
 # N-well tap between the rows
 #
@@ -463,11 +496,12 @@ if {[dict get $pin_y INP] - 0.16 < $resistor_top + 0.2} {
 
 # Bias riser to the top edge
 #
-# The channel stands the bias mirror above this cell with its PBIAS over
-# this pin and joins the two n-wells where the mirror is over the PMOS
-# ring. The mirror reaches 26.9 um left and 31.6 um right of the pin
-# here, so the pin sits 2.4 um left of the ring's middle.
-set bias_x [expr {round(($pmos_inner_width / 2.0 - 2.4) / 0.005) * 0.005}]
+# The channel stands the bias mirror above this cell, both mirrored, with
+# the mirror's PBIAS over this pin. That riser lies a quarter of the
+# mirror's unit pitch right of the mirror's middle, so the pin sits as
+# far left of this cell's middle and the mirror is centred over the cell.
+set bias_pitch [dict get [finger_geometry nfet_w2_l8] pitch]
+set bias_x [expr {round((($cell_left + $cell_right) / 2.0 - $bias_pitch / 4.0) / 0.005) * 0.005}]
 via2 $bias_x [dict get $track_y PBIAS]
 paint_rect m3 [expr {$bias_x - 0.17}] [expr {[dict get $track_y PBIAS] - 0.2}] [expr {$bias_x + 0.17}] $cell_top
 
@@ -532,13 +566,23 @@ paint_rect m2 {*}$b_plate
 
 # TG_B
 #
-# TG_B drops on metal3 from the middle pair drains to the B units. It
-# leaves on metal4 down over their middle and along the bottom to its
-# pin, over a grounded metal3 plate that covers every piece of TG_A
-# within 8 um of it.
-set tgb_x [expr {([pad_x pmos_low 4 R] + [pad_x pmos_low 5 L]) / 2.0}]
-set y [pad_y pmos_low 4 R]
-via1 $tgb_x $y
+# The middle pair drains on either side of the diode join on metal2
+# below the lower row, and TG_B drops on metal3 from the diode's centre
+# to the B units. It leaves on metal4 down over their middle and along
+# the bottom to its pin, over a grounded metal3 plate that covers every
+# piece of TG_A within 8 um of it.
+set y [pad_y pmos_low $diode_index L]
+set tgb_drains {}
+foreach index [list [expr {$diode_index - 1}] [expr {$diode_index + 1}]] side {R L} {
+    if {[pad_net pmos_low $index $side] ne "TG_B"} {
+        error "unit $index $side of the lower PMOS row is not TG_B"
+    }
+    set x [pad_x pmos_low $index $side]
+    via1 $x $y
+    lappend tgb_drains $x
+}
+track $y {*}$tgb_drains
+set tgb_x [pad_x pmos_low $diode_index G]
 drop3 $tgb_x $y $nmos_pad_y
 set tgb_drain_x [pad_x nmos_high 4 R]
 via1 [pad_x nmos_high 4 G] $nmos_pad_y

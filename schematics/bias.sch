@@ -9,13 +9,12 @@ E {}
 T {Bias mirror} -300 -460 0 0 0.5 0.5 {}
 C {devices/ipin.sym} -700 -400 0 0 {name=p1 lab=IREF}
 C {devices/opin.sym} -700 -360 0 0 {name=p2 lab=PBIAS}
-C {devices/iopin.sym} -700 -320 0 0 {name=p3 lab=VDD}
-C {devices/iopin.sym} -700 -280 0 0 {name=p4 lab=VSS}
+C {devices/iopin.sym} -700 -320 0 0 {name=p3 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 100 0 0 {name=MNR
 W=2
 L=8
 nf=1
-mult=2
+mult=5
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
@@ -35,15 +34,3 @@ C {devices/lab_pin.sym} 120 70 0 1 {name=p9 lab=PBIAS}
 C {devices/lab_pin.sym} 80 100 0 0 {name=p10 lab=IREF}
 C {devices/lab_pin.sym} 120 130 0 1 {name=p11 lab=VSS}
 C {devices/lab_pin.sym} 120 100 0 1 {name=p12 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -150 0 0 {name=MPD
-W=4
-L=8
-nf=1
-mult=4
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 -180 0 1 {name=p13 lab=VDD}
-C {devices/lab_pin.sym} 80 -150 0 0 {name=p14 lab=PBIAS}
-C {devices/lab_pin.sym} 120 -120 0 1 {name=p15 lab=PBIAS}
-C {devices/lab_pin.sym} 120 -150 0 1 {name=p16 lab=VDD}

@@ -19,9 +19,6 @@ T {IREF} -95 -6 0 0 0.2 0.2 {}
 L 4 100 0 120 0 {}
 B 5 117.5 -2.5 122.5 2.5 {name=PBIAS dir=out}
 T {PBIAS} 95 -6 0 1 0.2 0.2 {}
-L 4 0 -60 0 -40 {}
-B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
-T {VDD} 5 -35 0 0 0.2 0.2 {}
 L 4 0 40 0 60 {}
 B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
 T {VSS} 5 25 0 0 0.2 0.2 {}

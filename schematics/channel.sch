@@ -20,7 +20,6 @@ C {devices/opin.sym} -900 -40 0 0 {name=p10 lab=OUTB_N}
 C {bias.sym} -400 0 0 0 {name=xbias}
 C {devices/lab_pin.sym} -520 0 0 0 {name=p11 lab=IREF}
 C {devices/lab_pin.sym} -280 0 0 1 {name=p12 lab=PBIAS}
-C {devices/lab_pin.sym} -400 -60 0 1 {name=p13 lab=VDD}
 C {devices/lab_pin.sym} -400 60 0 1 {name=p14 lab=VSS}
 C {gm.sym} 0 0 0 0 {name=xgm}
 C {devices/lab_pin.sym} -120 -40 0 0 {name=p15 lab=INP}

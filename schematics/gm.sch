@@ -63,6 +63,31 @@ C {devices/lab_pin.sym} 320 -180 0 1 {name=p20 lab=TB1}
 C {devices/lab_pin.sym} 280 -150 0 0 {name=p21 lab=PBIAS}
 C {devices/lab_pin.sym} 320 -120 0 1 {name=p22 lab=SB}
 C {devices/lab_pin.sym} 320 -150 0 1 {name=p23 lab=VDD}
+T {bias diode, one tail unit: two levels of one finger} 700 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -500 0 0 {name=MPD1
+W=16
+L=8
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -530 0 1 {name=p85 lab=VDD}
+C {devices/lab_pin.sym} 780 -500 0 0 {name=p86 lab=PBIAS}
+C {devices/lab_pin.sym} 820 -470 0 1 {name=p87 lab=TP1}
+C {devices/lab_pin.sym} 820 -500 0 1 {name=p88 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -400 0 0 {name=MPD2
+W=16
+L=8
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -430 0 1 {name=p89 lab=TP1}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=p90 lab=PBIAS}
+C {devices/lab_pin.sym} 820 -370 0 1 {name=p91 lab=PBIAS}
+C {devices/lab_pin.sym} 820 -400 0 1 {name=p92 lab=VDD}
 T {input pair, INN side feeds ring A} -300 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 0 0 0 {name=MINA
 W=16
