@@ -24,12 +24,12 @@ Every stage output of both rings is also named in the top cell (RA_S1P, RA_S1N, 
 
 | block | cell | contents | size (um) | area (um2) |
 |---|---|---|---|---|
-| transconductor | `gm` | PMOS input pair, split PMOS tails, degeneration resistor, two NMOS output diodes | 87.6 x 60.3 | 5312 |
-| bias mirror | `bias` | IREF diode, its 1:1 NMOS mirror, the PMOS diode of the transconductor's tails | 58.5 x 19.4 | 1147 |
+| transconductor | `gm` | PMOS input pair, split PMOS tails and their bias diode, degeneration resistor, two NMOS output diodes | 92.6 x 60.3 | 5615 |
+| bias mirror | `bias` | IREF diode and its 5:2 NMOS mirror in one row | 86.8 x 7.8 | 720 |
 | ring A, ring B | `ring` | four delay stages, replica and its mirror device, enable switches and pull-downs (Ring cell) | 215.0 x 38.5 | 8341 |
-| channel | `channel` | the blocks above, each ring in a grounded p+ ring | 312.4 x 90.2 | 28361 |
+| channel | `channel` | the blocks above, each ring in a grounded p+ ring | 317.4 x 90.2 | 28814 |
 
-The areas are the cell figures of `signoff run signoff/channel.toml`.
+The areas are the cell figures of `signoff run signoff/channel.toml --only drc,lvs,pex -j 2`, taken from the GDS, whose thick-oxide marker reaches a little past the cell boxes that the sizes give.
 
 ### Transconductor
 
@@ -37,6 +37,7 @@ The areas are the cell figures of `signoff run signoff/channel.toml`.
 |---|---|---|---|---|
 | MTA1, MTA2 | pfet_g5v0d10v5 | 2 + 2 of 16/8 | two series levels of two fingers, W/L 2, 512 um2 | SA PBIAS VDD |
 | MTB1, MTB2 | pfet_g5v0d10v5 | 2 + 2 of 16/8 | as MTA | SB PBIAS VDD |
+| MPD1, MPD2 | pfet_g5v0d10v5 | 1 + 1 of 16/8 | the tails' diode, two series levels of one finger, W/L 1, 256 um2 | PBIAS PBIAS VDD |
 | MINA | pfet_g5v0d10v5 | 4 of 16/4 | W/L 16, 256 um2 | TG_A INN SA |
 | MINB | pfet_g5v0d10v5 | 4 of 16/4 | as MINA | TG_B INP SB |
 | R1 to R7 | res_high_po_0p69 | 7 units of l = 51.965 | 175 kOhm at tt, a dummy unit at each end | SA to SB |
@@ -45,19 +46,30 @@ The areas are the cell figures of `signoff run signoff/channel.toml`.
 
 Every PMOS bulk is VDD and every NMOS bulk VSS. The resistor sits between the two sources, so no DC current flows through it. The INN side feeds ring A, so ring A's current rises with vin = v(INP) - v(INN).
 
+MPD is one unit of the tails' own stacking, and each tail holds two such units, so the diode sets each tail's current at twice its own by unit count. MPD1 stands at the centre of the lower PMOS row and MPD2 on it at the centre of the upper row, between the two middle units of the pair, so the diode shares the common centroid of the tails and the pair. The layout build prints the centroid of every matched group and stops when the two sides differ by more than one database unit. For the tails, the diode against either tail and the pair, it prints x = 40.000 um and y = 40.680 um (`make`, log `build/mag/gm.log`).
+
 Each output diode finger is W = 8 um, L = 8 um, which is four tail units of the stage (W = 2 um, L = 8 um) merged in width. Four such fingers in series give the W/L of one tail unit with 16 times its gate area, and each ring's replica mirror device in the ring cell is the same four-level stack. The diode and the replica mirror device therefore match in structure, and the mirror ratio from the diode is one unit to the replica branch and two units to each stage's tail.
 
 ### Bias mirror
 
 | device | type | fingers (W/L um) | nets (d g s) |
 |---|---|---|---|
-| MNR | nfet_g5v0d10v5 | 2 of 2/8 | IREF IREF VSS |
+| MNR | nfet_g5v0d10v5 | 5 of 2/8 | IREF IREF VSS |
 | MNM | nfet_g5v0d10v5 | 2 of 2/8 | PBIAS IREF VSS |
-| MPD | pfet_g5v0d10v5 | 4 of 4/8 | PBIAS PBIAS VDD |
 
-MNR and MNM share one common-centroid row in ABBA order with a dummy at each end. MPD is one row of four units with a dummy at each end.
+MNR and MNM share one row in the order D A A B A B A A D, where A is a unit of MNR, B a unit of MNM and D a dummy, so both centroids lie at the row's centre. MNM sinks two fifths of IREF from PBIAS, the node of the transconductor's diode MPD, and each tail holds two diode units, so the design's I0 is IREF x 2/5 x 2 = 0.8 uA. The bias mirror holds no PMOS device and has no VDD port.
 
-Note that the transconductor's tails carry less than the PMOS diode's 1 uA. Each tail is a two-level stack whose upper level sits about 0.4 V below VDD with its bulk at VDD, so body effect raises its threshold, while the diode is a single level. The operating point of the schematic gives I0 = 0.80, 0.76 and 0.83 uA at tt, ss_cold and ff_hot (`signoff sim signoff/channel.toml depth --corner C --schematic`, figure i0_ua). The whole channel current scales with it, so the supply current is lower than the tally of the architecture, and the centre frequency follows.
+The operating point of the schematic with both inputs at VDD/2 gives the following I0 (`signoff sim signoff/channel.toml depth --corner C --schematic --out build/signoff/depth.C`, figure i0_ua).
+
+| corner | I0 (uA) | against 0.8 uA |
+|---|---|---|
+| tt | 0.798 | -0.2% |
+| ss_cold | 0.784 | -2.0% |
+| ff_hot | 0.808 | +1.0% |
+
+Every corner is within the 3% that the fix of the design review asks (Design review of the channel plan, DR-21). MNM's drain sits higher than MNR's, so MNM carries about 1% more than two fifths of IREF, and each tail's V_SD is smaller than the diode's, so the tails carry a little less than twice the diode. With the inputs at VDD/2 - 0.3 V the same operating point gives 0.802, 0.790 and 0.811 uA.
+
+Every ratio of the bias chain is a unit count of one finger in one stacking. The previous bias mirror held its PMOS diode as four W = 4 um, L = 8 um fingers in parallel, and the tails, of W = 16 um fingers with the same W/L, carried 0.76 to 0.83 uA instead of the diode's 1 uA. The two widths fall in different model bins, and that accounts for the difference. Body effect does not, because the stack's middle node sits only 37 to 49 mV below VDD.
 
 ## Sizing
 
@@ -99,11 +111,13 @@ The picture is made from the GDS by `make picture`, which runs `doc/picture.py` 
 
 | region | contents |
 |---|---|
-| left column | the transconductor, mirrored so that its outputs face the rings, with the bias mirror above it, mirrored so that its PBIAS meets the transconductor's PBIAS on one metal3 line |
+| left column | the transconductor, mirrored so that its outputs face the rings, with the bias mirror's row centred above it, mirrored so that its PBIAS meets the transconductor's PBIAS on one metal3 line |
 | lane | metal3 risers for VDD, EN, TG_A, TG_B and the bias mirror's VSS |
 | right | ring B below ring A, both in the same orientation, each in a closed p+ ring on VSS. Ring A's lower side is ring B's upper side, so one grounded ring separates the rings |
 
 Both rings are the same cell in the same orientation, so their wiring is identical. Ring A sits 5 um higher in its p+ ring than ring B does in its own. Without that gap, Magic's extraction coupled the gates of ring A's replica mirror device (TG_A) to ring B's replica (VBIAS_B) across the shared ring, 50 aF in all. With it, no piece of one ring lies within the extraction's 8 um coupling reach of the other. The tail gates leave the transconductor on separate channels and run up the lane on separate risers, ordered so that neither jog crosses the other riser.
+
+The transconductor sets the width of the left column, and the rings set the channel's height. Its PMOS rows hold 11 units (79.4 um) with the diode, and its NMOS ring reaches 1.71 um past the PMOS ring, because the resistor's ring shares the NMOS ring's side and must stay 1.3 um from the PMOS ring (hvi.2a). The transconductor is therefore 5.0 um wider than before the diode moved into it, and the channel about 450 um2 larger, 28814 um2 against the 30000 um2 row. The bias mirror's single row (86.8 x 7.8 um) fits within the column's width, and the column leaves about 20 um of the rings' height unused above it. The mirror's PBIAS riser lies a quarter of a unit pitch right of the row's centre and its IREF riser as far left, where both miss every strap of the row.
 
 ## Coupling between the rings
 
