@@ -12,6 +12,7 @@ T {tail switches} -300 250 0 0 0.3 0.3 {}
 T {replica and its mirror device, on while EN is low} 1500 -300 0 0 0.3 0.3 {}
 T {enable inverter} 1500 250 0 0 0.3 0.3 {}
 T {N pull-downs and P balance devices} -300 550 0 0 0.3 0.3 {}
+T {N load switches, eight fingers, on while EN is high} -300 850 0 0 0.3 0.3 {}
 C {devices/opin.sym} -600 -780 0 0 {name=pp1 lab=OUTP}
 C {devices/opin.sym} -600 -740 0 0 {name=pp2 lab=OUTN}
 C {devices/opin.sym} -600 -700 0 0 {name=pp3 lab=S1P}
@@ -34,6 +35,7 @@ C {devices/lab_pin.sym} -100 -60 0 0 {name=p14 lab=VBIAS}
 C {devices/lab_pin.sym} -100 60 0 0 {name=p15 lab=TAIL_GATE}
 C {devices/lab_pin.sym} -40 100 0 0 {name=p16 lab=T1}
 C {devices/lab_pin.sym} 0 -100 0 1 {name=p17 lab=VDD}
+C {devices/lab_pin.sym} -40 -100 0 0 {name=p114 lab=LOAD_SOURCE}
 C {devices/lab_pin.sym} 40 100 0 1 {name=p18 lab=VSS}
 C {stage.sym} 400 0 0 0 {name=x2}
 C {devices/lab_pin.sym} 300 -20 0 0 {name=p19 lab=S1P}
@@ -44,6 +46,7 @@ C {devices/lab_pin.sym} 300 -60 0 0 {name=p23 lab=VBIAS}
 C {devices/lab_pin.sym} 300 60 0 0 {name=p24 lab=TAIL_GATE}
 C {devices/lab_pin.sym} 360 100 0 0 {name=p25 lab=T2}
 C {devices/lab_pin.sym} 400 -100 0 1 {name=p26 lab=VDD}
+C {devices/lab_pin.sym} 360 -100 0 0 {name=p115 lab=LOAD_SOURCE}
 C {devices/lab_pin.sym} 440 100 0 1 {name=p27 lab=VSS}
 C {stage.sym} 800 0 0 0 {name=x3}
 C {devices/lab_pin.sym} 700 -20 0 0 {name=p28 lab=S2P}
@@ -54,6 +57,7 @@ C {devices/lab_pin.sym} 700 -60 0 0 {name=p32 lab=VBIAS}
 C {devices/lab_pin.sym} 700 60 0 0 {name=p33 lab=TAIL_GATE}
 C {devices/lab_pin.sym} 760 100 0 0 {name=p34 lab=T3}
 C {devices/lab_pin.sym} 800 -100 0 1 {name=p35 lab=VDD}
+C {devices/lab_pin.sym} 760 -100 0 0 {name=p116 lab=LOAD_SOURCE}
 C {devices/lab_pin.sym} 840 100 0 1 {name=p36 lab=VSS}
 C {stage.sym} 1200 0 0 0 {name=x4}
 C {devices/lab_pin.sym} 1100 -20 0 0 {name=p37 lab=S3P}
@@ -64,6 +68,7 @@ C {devices/lab_pin.sym} 1100 -60 0 0 {name=p41 lab=VBIAS}
 C {devices/lab_pin.sym} 1100 60 0 0 {name=p42 lab=TAIL_GATE}
 C {devices/lab_pin.sym} 1160 100 0 0 {name=p43 lab=T4}
 C {devices/lab_pin.sym} 1200 -100 0 1 {name=p44 lab=VDD}
+C {devices/lab_pin.sym} 1160 -100 0 0 {name=p117 lab=LOAD_SOURCE}
 C {devices/lab_pin.sym} 1240 100 0 1 {name=p45 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 350 0 0 {name=MS1
 W=2
@@ -331,3 +336,99 @@ C {devices/lab_pin.sym} 1620 -330 0 1 {name=p700 lab=VDD}
 C {devices/lab_pin.sym} 1580 -300 0 0 {name=p701 lab=VBIAS}
 C {devices/lab_pin.sym} 1620 -270 0 1 {name=p702 lab=Q3}
 C {devices/lab_pin.sym} 1620 -300 0 1 {name=p703 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 950 0 0 {name=MSL1
+W=1
+L=0.5
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 920 0 1 {name=p120 lab=VDD}
+C {devices/lab_pin.sym} -20 950 0 0 {name=p121 lab=ENB}
+C {devices/lab_pin.sym} 20 980 0 1 {name=p122 lab=LOAD_SOURCE}
+C {devices/lab_pin.sym} 20 950 0 1 {name=p123 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 950 0 0 {name=MSL2
+W=1
+L=0.5
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 920 0 1 {name=p124 lab=VDD}
+C {devices/lab_pin.sym} 180 950 0 0 {name=p125 lab=ENB}
+C {devices/lab_pin.sym} 220 980 0 1 {name=p126 lab=LOAD_SOURCE}
+C {devices/lab_pin.sym} 220 950 0 1 {name=p127 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 950 0 0 {name=MSL3
+W=1
+L=0.5
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 920 0 1 {name=p128 lab=VDD}
+C {devices/lab_pin.sym} 380 950 0 0 {name=p129 lab=ENB}
+C {devices/lab_pin.sym} 420 980 0 1 {name=p130 lab=LOAD_SOURCE}
+C {devices/lab_pin.sym} 420 950 0 1 {name=p131 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 950 0 0 {name=MSL4
+W=1
+L=0.5
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 920 0 1 {name=p132 lab=VDD}
+C {devices/lab_pin.sym} 580 950 0 0 {name=p133 lab=ENB}
+C {devices/lab_pin.sym} 620 980 0 1 {name=p134 lab=LOAD_SOURCE}
+C {devices/lab_pin.sym} 620 950 0 1 {name=p135 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 950 0 0 {name=MSL5
+W=1
+L=0.5
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 920 0 1 {name=p136 lab=VDD}
+C {devices/lab_pin.sym} 780 950 0 0 {name=p137 lab=ENB}
+C {devices/lab_pin.sym} 820 980 0 1 {name=p138 lab=LOAD_SOURCE}
+C {devices/lab_pin.sym} 820 950 0 1 {name=p139 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 950 0 0 {name=MSL6
+W=1
+L=0.5
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 920 0 1 {name=p140 lab=VDD}
+C {devices/lab_pin.sym} 980 950 0 0 {name=p141 lab=ENB}
+C {devices/lab_pin.sym} 1020 980 0 1 {name=p142 lab=LOAD_SOURCE}
+C {devices/lab_pin.sym} 1020 950 0 1 {name=p143 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 950 0 0 {name=MSL7
+W=1
+L=0.5
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 920 0 1 {name=p144 lab=VDD}
+C {devices/lab_pin.sym} 1180 950 0 0 {name=p145 lab=ENB}
+C {devices/lab_pin.sym} 1220 980 0 1 {name=p146 lab=LOAD_SOURCE}
+C {devices/lab_pin.sym} 1220 950 0 1 {name=p147 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 950 0 0 {name=MSL8
+W=1
+L=0.5
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 920 0 1 {name=p148 lab=VDD}
+C {devices/lab_pin.sym} 1380 950 0 0 {name=p149 lab=ENB}
+C {devices/lab_pin.sym} 1420 980 0 1 {name=p150 lab=LOAD_SOURCE}
+C {devices/lab_pin.sym} 1420 950 0 1 {name=p151 lab=VDD}

@@ -7,14 +7,13 @@ V {}
 S {}
 E {}
 T {Delay stage} -420 -360 0 0 0.5 0.5 {}
-T {load pair in triode} 360 -220 0 0 0.3 0.3 {}
+T {load pair in triode, M3 supplied through LOAD_SOURCE} 360 -220 0 0 0.3 0.3 {}
 T {source-coupled pair} 360 -20 0 0 0.3 0.3 {}
 T {tail device} 360 180 0 0 0.3 0.3 {}
 N 20 -170 20 -100 {lab=OUTN}
 N 20 -100 20 -30 {lab=OUTN}
 N 280 -170 280 -100 {lab=OUTP}
 N 280 -100 280 -30 {lab=OUTP}
-N 20 -230 280 -230 {lab=VDD}
 N 20 30 150 30 {lab=CS}
 N 150 30 280 30 {lab=CS}
 N 150 30 150 100 {lab=CS}
@@ -37,8 +36,9 @@ C {devices/opin.sym} -340 -180 0 0 {name=p4 lab=OUTN}
 C {devices/ipin.sym} -400 -140 0 0 {name=p5 lab=VBIAS}
 C {devices/ipin.sym} -400 -100 0 0 {name=p6 lab=TAIL_GATE}
 C {devices/iopin.sym} -340 -60 0 0 {name=p7 lab=TAIL_SOURCE}
-C {devices/iopin.sym} -340 -20 0 0 {name=p8 lab=VDD}
-C {devices/iopin.sym} -340 20 0 0 {name=p9 lab=VSS}
+C {devices/iopin.sym} -340 -20 0 0 {name=p25 lab=LOAD_SOURCE}
+C {devices/iopin.sym} -340 20 0 0 {name=p8 lab=VDD}
+C {devices/iopin.sym} -340 60 0 0 {name=p9 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=M3
 W=1
 L=8
@@ -81,7 +81,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -100 0 0 {name=p10 lab=OUTN}
 C {devices/lab_pin.sym} 280 -100 0 1 {name=p11 lab=OUTP}
-C {devices/lab_pin.sym} 20 -230 0 0 {name=p12 lab=VDD}
+C {devices/lab_pin.sym} 20 -230 0 0 {name=p12 lab=LOAD_SOURCE}
+C {devices/lab_pin.sym} 280 -230 0 1 {name=p26 lab=VDD}
 C {devices/lab_pin.sym} 150 100 0 1 {name=p13 lab=CS}
 C {devices/lab_pin.sym} -60 -200 0 0 {name=p14 lab=VBIAS}
 C {devices/lab_pin.sym} 360 -200 0 1 {name=p15 lab=VBIAS}

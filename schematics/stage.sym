@@ -22,6 +22,7 @@ L 4 -100 60 -80 60 {}
 L 4 -40 80 -40 100 {}
 L 4 0 -100 0 -80 {}
 L 4 40 80 40 100 {}
+L 4 -40 -100 -40 -80 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=INP dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=INN dir=in}
 B 5 97.5 -22.5 102.5 -17.5 {name=OUTP dir=out}
@@ -29,6 +30,7 @@ B 5 97.5 17.5 102.5 22.5 {name=OUTN dir=out}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=VBIAS dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=TAIL_GATE dir=in}
 B 5 -42.5 97.5 -37.5 102.5 {name=TAIL_SOURCE dir=inout}
+B 5 -42.5 -102.5 -37.5 -97.5 {name=LOAD_SOURCE dir=inout}
 B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
 B 5 37.5 97.5 42.5 102.5 {name=VSS dir=inout}
 T {@symname} -40 -10 0 0 0.3 0.3 {}
@@ -40,5 +42,6 @@ T {OUTN} 75 14 0 1 0.2 0.2 {}
 T {VBIAS} -75 -66 0 0 0.2 0.2 {}
 T {TAIL_GATE} -75 54 0 0 0.2 0.2 {}
 T {TAIL_SOURCE} -40 75 3 0 0.2 0.2 {}
+T {LOAD_SOURCE} -35 -75 1 0 0.2 0.2 {}
 T {VDD} 5 -75 0 0 0.2 0.2 {}
 T {VSS} 40 75 3 0 0.2 0.2 {}
