@@ -24,11 +24,13 @@ set tail_gate_box [stage_box TAIL_GATE]
 set bias_box [stage_box VBIAS]
 set outp_box [stage_box OUTP]
 set outn_box [stage_box OUTN]
+set load_source_box [stage_box LOAD_SOURCE]
 set tail_gate_y [centre $tail_gate_box y]
 set bias_y [centre $bias_box y]
 set source_y [centre $source_box y]
 set inp_y [centre $inp_box y]
 set inn_y [centre $inn_box y]
+set load_source_y [centre $load_source_box y]
 set outp_x [centre $outp_box x]
 set outn_x [centre $outn_box x]
 
@@ -214,6 +216,23 @@ if {[lindex [dict get $side_n_ring outer] 3] > $stage_n_top + 1e-9} {
 set minp_x [on_grid [expr {$side_right - $margin - [row_width [list [lindex $minp 0]]] - 1.0}] "MINP x"]
 set minp_terminals [row [list $minp] $minp_x $minp_y 0]
 
+# Place the load switches in a row left of MINP
+#
+# Between the row and MINP lie, from the left, the LOAD_SOURCE riser and
+# the ENB drop to the switches' gates.
+set load_switch {pfet_w1_l0p5 VDD LOAD_SOURCE ENB}
+set load_switch_count 8
+set switch_enb_x [expr {$minp_x - 0.5}]
+set switch_riser_x [expr {$switch_enb_x - 0.7}]
+set switch_pitch [dict get [finger_geometry [lindex $load_switch 0]] pitch]
+set switch_drain [dict get [finger_geometry [lindex $load_switch 0]] D]
+set switch_x [on_grid [expr {$switch_riser_x - 0.6 - $switch_drain - ($load_switch_count - 1) * $switch_pitch}] "load switch x"]
+if {$switch_x < $row_x - 1e-9} {
+    error "the load switches do not fit left of MINP"
+}
+set switch_units [lrepeat $load_switch_count $load_switch]
+set switch_terminals [row $switch_units $switch_x $minp_y 0]
+
 # Side column wiring
 
 # Return the terminal of a row's unit, counted from 0, by S, D or G
@@ -315,13 +334,36 @@ paint_rect m1 [expr {$x - 0.14}] [expr {$n_inner_bottom - 0.2}] [expr {$x + 0.14
 lassign [terminal $minp_terminals 0 D] net x y1 y2
 set enb_top [expr {($y1 + $y2) / 2.0}]
 via1 $x $enb_top
-track $enb_top $x $riser_enb
+track $enb_top $switch_enb_x $riser_enb
 via2 $riser_enb $enb_top
 lassign [terminal $minp_terminals 0 G] net x y1 y2
 set en_top [expr {($y1 + $y2) / 2.0}]
 via1 $x $en_top
 track $en_top $x $riser_en
 via2 $riser_en $en_top
+
+# Load switches: sources to the n+ ring, gates to the ENB jog, drains to
+# the LOAD_SOURCE track of the stages
+set gate_xs {}
+set drain_xs {}
+for {set unit 0} {$unit < $load_switch_count} {incr unit} {
+    lassign [terminal $switch_terminals $unit S] net x y1 y2
+    paint_rect m1 [expr {$x - 0.14}] [expr {$n_inner_bottom - 0.2}] [expr {$x + 0.14}] $y2
+    lappend gate_xs [lindex [terminal $switch_terminals $unit G] 1]
+    lassign [terminal $switch_terminals $unit D] net x y1 y2
+    via1 $x [expr {($y1 + $y2) / 2.0}]
+    lappend drain_xs $x
+}
+lassign [terminal $switch_terminals 0 G] net x switch_gate_bottom switch_gate_top
+paint_rect m1 [expr {[lindex $gate_xs 0] - 0.14}] $switch_gate_bottom [expr {$switch_enb_x + 0.14}] $switch_gate_top
+set switch_gate_y [expr {($switch_gate_bottom + $switch_gate_top) / 2.0}]
+via1 $switch_enb_x $switch_gate_y
+paint_rect m2 [expr {$switch_enb_x - 0.16}] $enb_top [expr {$switch_enb_x + 0.16}] [expr {$switch_gate_y + 0.2}]
+track $enb_top [lindex $drain_xs 0] $switch_riser_x
+via2 $switch_riser_x $enb_top
+riser $switch_riser_x $enb_top $load_source_y
+via2 $switch_riser_x $load_source_y
+track $load_source_y $switch_riser_x [expr {[lindex $stage_x 0] + [lindex $load_source_box 0]}]
 
 # Side tracks, running on into the stages
 set tail_gate_end [expr {$last_x + [lindex $tail_gate_box 0] + 0.3}]
@@ -408,6 +450,10 @@ lassign $side_n_outer x1 y1 x2 y2
 pin VDD m1 $x1 [expr {$y2 - $ring_width}] [expr {$x1 + 1.0}] $y2
 lassign $strip_outer x1 y1 x2 y2
 pin VSS m1 $x1 $y1 [expr {$x1 + 1.0}] [expr {$y1 + $ring_width}]
+
+# Name the load switches' net on its track, which is not a port
+box values [expr {$switch_riser_x + 0.3}]um [expr {$load_source_y - 0.16}]um [expr {$switch_riser_x + 0.6}]um [expr {$load_source_y + 0.16}]um
+label LOAD_SOURCE c m2
 
 # Stage outputs, labelled on their drops
 foreach x $stage_x index {1 2 3 4} {

@@ -14,7 +14,7 @@ set tail_fingers 2
 set pair_pattern {A B B A}
 set pair_nets {A {CS OUTN INP} B {CS OUTP INN}}
 set load_pattern {B A}
-set load_nets {A {VDD OUTN VBIAS} B {VDD OUTP VBIAS}}
+set load_nets {A {LOAD_SOURCE OUTN VBIAS} B {VDD OUTP VBIAS}}
 
 # Build the rows
 proc unit_list {pattern nets cell dummy bulk} {
@@ -76,7 +76,7 @@ set load_w [dict get [finger_geometry pfet_w1_l8] w]
 set gap 2.0
 set pmos_bottom [expr {[lindex [dict get $nmos_ring outer] 3] + $gap + 0.41}]
 set load_channel_bottom [expr {$pmos_bottom + 0.6}]
-set load_nets {OUTN VDD OUTP}
+set load_nets {OUTN LOAD_SOURCE OUTP}
 set load_tracks [track_positions $load_nets $load_channel_bottom]
 set load_channel_top [expr {$load_channel_bottom + [channel_height [llength $load_nets]]}]
 set load_y [expr {$load_channel_top + 0.65}]
@@ -127,8 +127,15 @@ foreach net {OUTN OUTP} {
 }
 
 # Bulk tracks reach the rings, output tracks reach the risers
+#
+# The LOAD_SOURCE track runs to both edges of the cell, so that the
+# stages of a ring, abutting, join it.
 set left [dict get $nmos_ring left]
 set right [dict get $nmos_ring right]
+set well_margin $strand_tile::nwell_margin
+lassign [dict get $pmos_ring outer] edge_left - edge_right
+set edge_left [expr {$edge_left - $well_margin}]
+set edge_right [expr {$edge_right + $well_margin}]
 set track_boxes [dict create]
 foreach extent $extents {
     lassign $extent net y x1 x2
@@ -143,10 +150,34 @@ foreach extent $extents {
             set x1 [expr {min($x1, [dict get $risers $net])}]
             set x2 [expr {max($x2, [dict get $risers $net])}]
         }
+        LOAD_SOURCE {
+            set x1 [expr {$edge_left + 0.2}]
+            set x2 [expr {$edge_right - 0.2}]
+        }
     }
     track $y $x1 $x2
     dict lappend track_boxes $net [list $x1 $y $x2]
 }
+
+# Load dummies to the n+ ring, and M4's source to the left dummy
+#
+# The load channel carries no VDD track, so each dummy's bar is tied to
+# the ring beside it and M4's source pad is joined to the bar.
+proc pad_strap {x1 x2 terminal} {
+    lassign $terminal net x y1 y2
+    paint_rect m1 $x1 $y1 $x2 $y2
+}
+lassign [dict get $pmos_ring inner] ring_left - ring_right
+set dummy_left [lindex $load_terminals 0]
+set dummy_right [lindex $load_terminals end-1]
+pad_strap [expr {$ring_left - 0.2}] [expr {[lindex $dummy_left 1] + 0.14}] $dummy_left
+pad_strap [expr {[lindex $dummy_right 1] - 0.14}] [expr {$ring_right + 0.2}] $dummy_right
+set dummy_drain [lindex $load_terminals 1]
+set supply_source [lindex $load_terminals 3]
+if {[lindex $supply_source 0] ne "VDD" || [lindex $dummy_drain 0] ne "VDD"} {
+    error "the pads beside the left load dummy are [lindex $dummy_drain 0] and [lindex $supply_source 0], not VDD"
+}
+pad_strap [expr {[lindex $dummy_drain 1] - 0.14}] [expr {[lindex $supply_source 1] + 0.14}] $dummy_drain
 
 # Output risers on metal3
 dict for {net x} $risers {
@@ -158,8 +189,8 @@ dict for {net x} $risers {
 }
 
 # Pins
-set pin_order {INP INN OUTP OUTN VBIAS TAIL_GATE TAIL_SOURCE VDD VSS}
-foreach net {INP INN VBIAS TAIL_GATE TAIL_SOURCE} {
+set pin_order {INP INN OUTP OUTN VBIAS TAIL_GATE TAIL_SOURCE LOAD_SOURCE VDD VSS}
+foreach net {INP INN VBIAS TAIL_GATE TAIL_SOURCE LOAD_SOURCE} {
     lassign [lindex [dict get $track_boxes $net] 0] x1 y x2
     pin $net m2 $x1 [expr {$y - 0.16}] [expr {$x1 + 0.3}] [expr {$y + 0.16}]
 }
