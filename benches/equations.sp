@@ -6,12 +6,13 @@ Rings of 3, 4, 5, 6 and 8 stages for the frequency equations
 .csparam form={form}
 
 * Each ring's VBIAS comes from its own replica at ISS/2. Setting rforce to
-* 1 Ohm ties every VBIAS to vforce instead.
+* 1 Ohm ties every VBIAS to vforce instead. Every stage's LOAD_SOURCE is
+* tied to the supply.
 
 * Ring of 3
-x3_1 r3_3n r3_3p r3_1p r3_1n r3_vb tail_gate r3_t1 vdd 0 stage
-x3_2 r3_1p r3_1n r3_2p r3_2n r3_vb tail_gate r3_t2 vdd 0 stage
-x3_3 r3_2p r3_2n r3_3p r3_3n r3_vb tail_gate r3_t3 vdd 0 stage
+x3_1 r3_3n r3_3p r3_1p r3_1n r3_vb tail_gate r3_t1 vdd vdd 0 stage
+x3_2 r3_1p r3_1n r3_2p r3_2n r3_vb tail_gate r3_t2 vdd vdd 0 stage
+x3_3 r3_2p r3_2n r3_3p r3_3n r3_vb tail_gate r3_t3 vdd vdd 0 stage
 i3_1 r3_t1 0 {iss}
 i3_2 r3_t2 0 {iss}
 i3_3 r3_t3 0 {iss}
@@ -20,10 +21,10 @@ ireplica3 r3_vb 0 {iss/2}
 rforce3 r3_vb vforce {rforce}
 
 * Ring of 4
-x4_1 r4_4n r4_4p r4_1p r4_1n r4_vb tail_gate r4_t1 vdd 0 stage
-x4_2 r4_1p r4_1n r4_2p r4_2n r4_vb tail_gate r4_t2 vdd 0 stage
-x4_3 r4_2p r4_2n r4_3p r4_3n r4_vb tail_gate r4_t3 vdd 0 stage
-x4_4 r4_3p r4_3n r4_4p r4_4n r4_vb tail_gate r4_t4 vdd 0 stage
+x4_1 r4_4n r4_4p r4_1p r4_1n r4_vb tail_gate r4_t1 vdd vdd 0 stage
+x4_2 r4_1p r4_1n r4_2p r4_2n r4_vb tail_gate r4_t2 vdd vdd 0 stage
+x4_3 r4_2p r4_2n r4_3p r4_3n r4_vb tail_gate r4_t3 vdd vdd 0 stage
+x4_4 r4_3p r4_3n r4_4p r4_4n r4_vb tail_gate r4_t4 vdd vdd 0 stage
 i4_1 r4_t1 0 {iss}
 i4_2 r4_t2 0 {iss}
 i4_3 r4_t3 0 {iss}
@@ -33,11 +34,11 @@ ireplica4 r4_vb 0 {iss/2}
 rforce4 r4_vb vforce {rforce}
 
 * Ring of 5
-x5_1 r5_5n r5_5p r5_1p r5_1n r5_vb tail_gate r5_t1 vdd 0 stage
-x5_2 r5_1p r5_1n r5_2p r5_2n r5_vb tail_gate r5_t2 vdd 0 stage
-x5_3 r5_2p r5_2n r5_3p r5_3n r5_vb tail_gate r5_t3 vdd 0 stage
-x5_4 r5_3p r5_3n r5_4p r5_4n r5_vb tail_gate r5_t4 vdd 0 stage
-x5_5 r5_4p r5_4n r5_5p r5_5n r5_vb tail_gate r5_t5 vdd 0 stage
+x5_1 r5_5n r5_5p r5_1p r5_1n r5_vb tail_gate r5_t1 vdd vdd 0 stage
+x5_2 r5_1p r5_1n r5_2p r5_2n r5_vb tail_gate r5_t2 vdd vdd 0 stage
+x5_3 r5_2p r5_2n r5_3p r5_3n r5_vb tail_gate r5_t3 vdd vdd 0 stage
+x5_4 r5_3p r5_3n r5_4p r5_4n r5_vb tail_gate r5_t4 vdd vdd 0 stage
+x5_5 r5_4p r5_4n r5_5p r5_5n r5_vb tail_gate r5_t5 vdd vdd 0 stage
 i5_1 r5_t1 0 {iss}
 i5_2 r5_t2 0 {iss}
 i5_3 r5_t3 0 {iss}
@@ -48,12 +49,12 @@ ireplica5 r5_vb 0 {iss/2}
 rforce5 r5_vb vforce {rforce}
 
 * Ring of 6
-x6_1 r6_6n r6_6p r6_1p r6_1n r6_vb tail_gate r6_t1 vdd 0 stage
-x6_2 r6_1p r6_1n r6_2p r6_2n r6_vb tail_gate r6_t2 vdd 0 stage
-x6_3 r6_2p r6_2n r6_3p r6_3n r6_vb tail_gate r6_t3 vdd 0 stage
-x6_4 r6_3p r6_3n r6_4p r6_4n r6_vb tail_gate r6_t4 vdd 0 stage
-x6_5 r6_4p r6_4n r6_5p r6_5n r6_vb tail_gate r6_t5 vdd 0 stage
-x6_6 r6_5p r6_5n r6_6p r6_6n r6_vb tail_gate r6_t6 vdd 0 stage
+x6_1 r6_6n r6_6p r6_1p r6_1n r6_vb tail_gate r6_t1 vdd vdd 0 stage
+x6_2 r6_1p r6_1n r6_2p r6_2n r6_vb tail_gate r6_t2 vdd vdd 0 stage
+x6_3 r6_2p r6_2n r6_3p r6_3n r6_vb tail_gate r6_t3 vdd vdd 0 stage
+x6_4 r6_3p r6_3n r6_4p r6_4n r6_vb tail_gate r6_t4 vdd vdd 0 stage
+x6_5 r6_4p r6_4n r6_5p r6_5n r6_vb tail_gate r6_t5 vdd vdd 0 stage
+x6_6 r6_5p r6_5n r6_6p r6_6n r6_vb tail_gate r6_t6 vdd vdd 0 stage
 i6_1 r6_t1 0 {iss}
 i6_2 r6_t2 0 {iss}
 i6_3 r6_t3 0 {iss}
@@ -65,14 +66,14 @@ ireplica6 r6_vb 0 {iss/2}
 rforce6 r6_vb vforce {rforce}
 
 * Ring of 8
-x8_1 r8_8n r8_8p r8_1p r8_1n r8_vb tail_gate r8_t1 vdd 0 stage
-x8_2 r8_1p r8_1n r8_2p r8_2n r8_vb tail_gate r8_t2 vdd 0 stage
-x8_3 r8_2p r8_2n r8_3p r8_3n r8_vb tail_gate r8_t3 vdd 0 stage
-x8_4 r8_3p r8_3n r8_4p r8_4n r8_vb tail_gate r8_t4 vdd 0 stage
-x8_5 r8_4p r8_4n r8_5p r8_5n r8_vb tail_gate r8_t5 vdd 0 stage
-x8_6 r8_5p r8_5n r8_6p r8_6n r8_vb tail_gate r8_t6 vdd 0 stage
-x8_7 r8_6p r8_6n r8_7p r8_7n r8_vb tail_gate r8_t7 vdd 0 stage
-x8_8 r8_7p r8_7n r8_8p r8_8n r8_vb tail_gate r8_t8 vdd 0 stage
+x8_1 r8_8n r8_8p r8_1p r8_1n r8_vb tail_gate r8_t1 vdd vdd 0 stage
+x8_2 r8_1p r8_1n r8_2p r8_2n r8_vb tail_gate r8_t2 vdd vdd 0 stage
+x8_3 r8_2p r8_2n r8_3p r8_3n r8_vb tail_gate r8_t3 vdd vdd 0 stage
+x8_4 r8_3p r8_3n r8_4p r8_4n r8_vb tail_gate r8_t4 vdd vdd 0 stage
+x8_5 r8_4p r8_4n r8_5p r8_5n r8_vb tail_gate r8_t5 vdd vdd 0 stage
+x8_6 r8_5p r8_5n r8_6p r8_6n r8_vb tail_gate r8_t6 vdd vdd 0 stage
+x8_7 r8_6p r8_6n r8_7p r8_7n r8_vb tail_gate r8_t7 vdd vdd 0 stage
+x8_8 r8_7p r8_7n r8_8p r8_8n r8_vb tail_gate r8_t8 vdd vdd 0 stage
 i8_1 r8_t1 0 {iss}
 i8_2 r8_t2 0 {iss}
 i8_3 r8_t3 0 {iss}

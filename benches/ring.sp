@@ -31,7 +31,7 @@ save all @m.xsat.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 tran 0.5n 5u 0 0.5n
 set wr_singlescale
 set wr_vecnames
-wrdata ring.txt v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(outp) v(outn) v(en) v(vbias) v(xring.t1) v(xring.x1.cs) i(vring) @m.xsat.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+wrdata ring.txt v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(outp) v(outn) v(en) v(vbias) v(xring.t1) v(xring.x1.cs) i(vring) @m.xsat.msky130_fd_pr__nfet_g5v0d10v5[vdsat] v(vdd_ring) v(xring.load_source)
 quit
 .endc
 .end

@@ -1,10 +1,10 @@
 * Four stages in a ring, ideal tail sources
 
-* Stages with the feedback lines crossed at stage 1
-x1 a4n a4p a1p a1n vbias tail_gate t1 vdd 0 stage
-x2 a1p a1n a2p a2n vbias tail_gate t2 vdd 0 stage
-x3 a2p a2n a3p a3n vbias tail_gate t3 vdd 0 stage
-x4 a3p a3n a4p a4n vbias tail_gate t4 vdd 0 stage
+* Stages with the feedback lines crossed at stage 1, LOAD_SOURCE on the supply
+x1 a4n a4p a1p a1n vbias tail_gate t1 vdd vdd 0 stage
+x2 a1p a1n a2p a2n vbias tail_gate t2 vdd vdd 0 stage
+x3 a2p a2n a3p a3n vbias tail_gate t3 vdd vdd 0 stage
+x4 a3p a3n a4p a4n vbias tail_gate t4 vdd vdd 0 stage
 
 * Ideal tail sources
 .param iss=2u

@@ -26,7 +26,9 @@ TAIL_SOURCE = 11
 COMMON_SOURCE = 12
 SUPPLY_CURRENT = 13
 TAIL_VDSAT = 14
-COLUMNS = 14
+RING_SUPPLY = 15
+LOAD_SOURCE = 16
+COLUMNS = 16
 
 # Each stage's tail carries ISS and the replica ISS/2
 SUPPLY_SHARES = 4.5
@@ -165,9 +167,14 @@ def figures(times, columns):
         notes.append(f"switch_share: the switch drop of {drop:.4g} V is not below the tail headroom of {headroom:.4g} V")
         values.append(("switch_share_pct", 100.0))
 
+    # Drop across the load switches
+    load_drop = [supply - load for supply, load in zip(columns[RING_SUPPLY], columns[LOAD_SOURCE])]
+    values.append(("load_source_drop_v", window_mean(times, load_drop, first, last)))
+
     # Disabled state just before EN rises
     values.append(("vbias_pre_v", columns[VBIAS][before]))
     values.append(("idd_pre_ua", -columns[SUPPLY_CURRENT][before] * 1e6))
+    values.append(("load_source_pre_v", columns[LOAD_SOURCE][before]))
     disabled_ok = 1
     for stage in range(4):
         pre = difference(columns, stage)[before]

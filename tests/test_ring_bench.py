@@ -35,9 +35,12 @@ VBIAS = 1.3
 SWITCH_DROP = 0.002
 VDSAT = 0.2
 IDD = 9e-6
+LOAD_DROP = 0.0035
+LOAD_PRE = 1.9
 
 
-def made_up_run(pre=PRE, starts=STARTS, swings=(1.0,) * 4, after=AFTER_EN, vbias_pre=VBIAS, idd_pre=IDD):
+def made_up_run(pre=PRE, starts=STARTS, swings=(1.0,) * 4, after=AFTER_EN, vbias_pre=VBIAS, idd_pre=IDD,
+                supply=SUPPLY):
     """Return times and the columns of a ring bench run.
 
     Stage k holds pre[k] while EN is low and sits 10 mV below zero after EN rises.
@@ -46,6 +49,8 @@ def made_up_run(pre=PRE, starts=STARTS, swings=(1.0,) * 4, after=AFTER_EN, vbias
     When starts[k] is not None it then swings as a sine of swings[k] peak-to-peak,
     whose first rise through zero after a full negative half cycle is starts[k] after
     EN crosses half its step. The common source of stage 1 ripples between 1.4 and 1.6 V.
+    The ring's supply is supply. LOAD_SOURCE is LOAD_PRE while EN is low and then
+    LOAD_DROP below the supply, with a ripple of half that at twice the ring frequency.
     """
     count = int(round((EN_TIME + after) / STEP)) + 1
     low = int(round(EN_TIME / STEP))
@@ -67,6 +72,9 @@ def made_up_run(pre=PRE, starts=STARTS, swings=(1.0,) * 4, after=AFTER_EN, vbias
         columns[ring_bench.COMMON_SOURCE].append(1.5 + 0.1 * math.sin(4 * math.pi * t / PERIOD))
         columns[ring_bench.SUPPLY_CURRENT].append(-(idd_pre if index <= low else IDD))
         columns[ring_bench.TAIL_VDSAT].append(VDSAT)
+        columns[ring_bench.RING_SUPPLY].append(supply)
+        ripple = 1 + 0.5 * math.sin(4 * math.pi * t / PERIOD)
+        columns[ring_bench.LOAD_SOURCE].append(LOAD_PRE if index <= low else supply - LOAD_DROP * ripple)
     return times, columns
 
 
@@ -110,6 +118,8 @@ class RunningRingTests(Case):
         self.assertAlmostEqual(values["tail_headroom_v"], 1.2 - SWITCH_DROP, delta=1e-4)
         self.assertAlmostEqual(values["switch_share_pct"], 100 * SWITCH_DROP / (1.2 - SWITCH_DROP), delta=1e-3)
         self.assertAlmostEqual(values["after_en_us"], (AFTER_EN - STEP / 2) * 1e6, places=6)
+        self.assertAlmostEqual(values["load_source_drop_v"], LOAD_DROP, delta=2e-5)
+        self.assertAlmostEqual(values["load_source_pre_v"], LOAD_PRE, places=9)
         for stage in range(4):
             self.assertAlmostEqual(values[f"d{stage + 1}_pre_v"], PRE[stage], places=9)
             self.assertAlmostEqual(values[f"t_start_s{stage + 1}_us"], STARTS[stage] * 1e6, delta=1e-4)
@@ -168,6 +178,30 @@ class RunningRingTests(Case):
         values = dict(ring_bench.figures(times, columns)[0])
         self.report(f"VBIAS falling to 1.5 V at EN: vbias_pre_v = {values['vbias_pre_v']:.6f}")
         self.assertAlmostEqual(values["vbias_pre_v"], 1.5, places=9)
+
+    def test_load_source_drop_follows_the_supply(self):
+        # A lower supply with the same drop, as at ss_cold
+        values, _ = self.figures_of(supply=3.0)
+        self.report(f"3.0 V supply: load_source_drop_v = {values['load_source_drop_v'] * 1e3:.4f} mV")
+        self.assertAlmostEqual(values["load_source_drop_v"], LOAD_DROP, delta=2e-5)
+
+    def test_load_source_drop_is_taken_over_the_measured_periods(self):
+        times, columns = made_up_run()
+        first, last = ring_bench.measured_window(times, ring_bench.difference(columns, 3))
+
+        # Pull LOAD_SOURCE 1 V down just before and just after the window
+        for index in (first - 1, last + 1):
+            columns[ring_bench.LOAD_SOURCE][index] = SUPPLY - 1.0
+        outside = dict(ring_bench.figures(times, columns)[0])["load_source_drop_v"]
+
+        # and then just inside it
+        times, columns = made_up_run()
+        for index in (first + 1, last - 1):
+            columns[ring_bench.LOAD_SOURCE][index] = SUPPLY - 1.0
+        inside = dict(ring_bench.figures(times, columns)[0])["load_source_drop_v"]
+        self.report(f"1 V dips outside the window: {outside * 1e3:.4f} mV, inside: {inside * 1e3:.4f} mV")
+        self.assertAlmostEqual(outside, LOAD_DROP, delta=2e-5)
+        self.assertGreater(inside, LOAD_DROP + 1e-4)
 
     def test_window_is_the_measured_periods(self):
         values, notes = self.figures_of()
@@ -276,7 +310,7 @@ class FileTests(Case):
         for name in ("f_mhz", "swing_v", "vbias_v", "idd_ua", "switch_drop_v", "tail_vds_min_v",
                      "tail_vdsat_v", "tail_headroom_v", "switch_share_pct", "vbias_pre_v", "idd_pre_ua",
                      "disabled_ok", "t_start_us", "after_en_us", "d1_pre_v", "d4_pre_v", "t_start_s1_us",
-                     "t_start_s4_us"):
+                     "t_start_s4_us", "load_source_drop_v", "load_source_pre_v"):
             self.assertEqual(names.count(name), 1, name)
 
     def test_bad_files_fail(self):
@@ -355,6 +389,9 @@ class ExtractedRingTests(Case):
             self.assertGreaterEqual(values[f"d{stage}_pre_v"], FLOOR, f"stage {stage} before EN at {corner}")
         self.assertEqual(values["disabled_ok"], 1)
         self.assertLessEqual(values["t_start_us"], 2.0)
+
+        # Disabled, only the replica branch of about ISS/2 may draw current
+        self.assertLessEqual(values["idd_pre_ua"], values["iss_ua"], f"disabled supply current at {corner}")
 
     def test_tt(self):
         self.check_corner("tt")
