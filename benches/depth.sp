@@ -6,8 +6,8 @@ vdd vdd 0 {vdd}
 iref vdd iref 1u
 ven en 0 {vdd}
 
-* Differential input swept over the range around the common mode
-vcm cm 0 {vdd/2}
+* Differential input swept over the range around the common mode VDD/2 - 0.3 V
+vcm cm 0 {vdd/2-0.3}
 vinp inp cm 0
 einn inn cm inp cm -1
 
