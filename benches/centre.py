@@ -6,24 +6,33 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from channel_post import FLOOR, PERIODS, SETTLE, default_path, print_figures
+from channel_post import FLOOR, after_start, default_path, print_figures
 from frequency import measure, qualified_crossings
 
 # Vectors of benches/centre.sp after the time
 VECTORS = ("v(outa_p)", "v(outa_n)", "v(outb_p)", "v(outb_n)")
 RINGS = (("A", "v(outa_p)", "v(outa_n)"), ("B", "v(outb_p)", "v(outb_n)"))
 
+# Qualified periods skipped after the start and measured
+SETTLE = 3
+PERIODS = 3
+
 # End of the deck's transient
-RUN_END = 1.55e-6
+RUN_END = 2.6e-6
 
 # Mismatch printed when a ring does not oscillate, the largest a pair can read
 FAILED_MISMATCH = 200.0
 
 
-def figures(times, columns, settle=SETTLE, periods=PERIODS):
+def window(settle=SETTLE, periods=PERIODS, end=RUN_END):
+    """Window in which both rings must give their qualified crossings."""
+    return after_start(end, settle + periods + 1)
+
+
+def figures(times, columns, settle=SETTLE, periods=PERIODS, end=RUN_END):
     """Return the bench's figures as (name, value) pairs and its notes."""
     values = []
-    notes = []
+    notes = [f"f0: {window(settle, periods, end).note()}"]
     frequencies = {}
     for ring, pname, nname in RINGS:
         vd = [high - low for high, low in zip(columns[pname], columns[nname])]
@@ -58,7 +67,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     return print_figures("centre.py", arguments.file, VECTORS, arguments.run_end,
-                         lambda times, columns: figures(times, columns, arguments.settle, arguments.periods))
+                         lambda times, columns: figures(times, columns, arguments.settle, arguments.periods,
+                                                        arguments.run_end))
 
 
 if __name__ == "__main__":

@@ -3,14 +3,25 @@
 import math
 import os
 import sys
+from collections import namedtuple
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from frequency import MeasurementError, check_samples, read_wrdata
 
 # Half the designed differential swing of 1 V
 FLOOR = 0.5
-SETTLE = 2
-PERIODS = 3
+
+# Slowest ring that every window must read, the centre row's 4 MHz less 10%
+SLOWEST = 3.6e6
+
+# EN from the running bias: high at the operating point, low for 10 ns to
+# unbalance every stage, rising through half its step at 31.5 ns
+EN_PWL = "pwl(0 {vdd} 20n {vdd} 21n 0 31n 0 32n {vdd})"
+EN_RISE = 31.5e-9
+
+# Latest first qualified crossing of a ring after EN rises, about 1.5 times
+# the 0.35 to 0.39 us of the extracted channel
+START = 0.6e-6
 
 
 # Reading a run
@@ -54,6 +65,65 @@ def check_end(path, times, end):
 
 def default_path(name):
     return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
+# Measurement windows
+
+class Window(namedtuple("Window", "begin end periods")):
+    """A stretch of a run from begin to end in which a ring must complete a count of periods."""
+
+    __slots__ = ()
+
+    @property
+    def lowest(self):
+        """Frequency of the slowest ring whose periods fit the window."""
+        return self.periods / (self.end - self.begin)
+
+    def spare(self, frequency=SLOWEST):
+        """Periods that a ring at frequency has to spare in the window."""
+        return (self.end - self.begin) * frequency - self.periods
+
+    def note(self):
+        return (f"window {self.begin * 1e6:.4f} to {self.end * 1e6:.4f} us for {self.periods} periods, "
+                f"reads rings down to {self.lowest / 1e6:.4g} MHz, "
+                f"{self.spare():.3g} periods to spare at {SLOWEST / 1e6:g} MHz")
+
+
+def after_start(end, needed, rise=EN_RISE):
+    """Window of needed qualified crossings of a ring that starts when EN rises.
+
+    The first crossing comes at the latest START after EN, so the window
+    begins there and holds the needed - 1 periods after it.
+    """
+    return Window(rise + START, end, needed - 1)
+
+
+def on_plateau(begin, end, needed):
+    """Window of needed qualified crossings of a running ring on an input plateau.
+
+    The first crossing after the plateau begins can come a whole period
+    later, so the window holds as many periods as crossings.
+    """
+    return Window(begin, end, needed)
+
+
+# Enable edges
+
+def enable_edges(times, en):
+    """Return the times and directions (+1 rising, -1 falling) at which EN crosses half its swing."""
+    low = min(en)
+    high = max(en)
+    if high - low < 1.0:
+        raise MeasurementError(f"EN does not switch (from {low:.3g} V to {high:.3g} V)")
+    half = (low + high) / 2
+    edges = []
+    for index in range(1, len(en)):
+        before, after = en[index - 1], en[index]
+        if (before < half) != (after < half):
+            fraction = (half - before) / (after - before)
+            time = times[index - 1] + fraction * (times[index] - times[index - 1])
+            edges.append((time, 1 if after > before else -1))
+    return edges
 
 
 # Printing a bench's figures

@@ -6,7 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from channel_post import FLOOR, default_path, print_figures
+from channel_post import FLOOR, default_path, print_figures, time_mean
 from frequency import MeasurementError
 from ring_bench import NEVER_US, enable_edge, held_low, start_time
 
@@ -19,7 +19,7 @@ STAGES = {
 }
 
 # Vectors of benches/startup.sp after the time
-VECTORS = tuple(name for ring in ("A", "B") for pair in STAGES[ring] for name in pair) + ("v(en)",)
+VECTORS = tuple(name for ring in ("A", "B") for pair in STAGES[ring] for name in pair) + ("v(en)", "i(vdd)")
 
 # End of the deck's transient
 RUN_END = 4.3e-6
@@ -32,16 +32,23 @@ def figures(times, columns):
     if after_en_us < NEVER_US:
         raise MeasurementError(f"the run holds {after_en_us:.4g} us after EN rises, "
                                f"at least {NEVER_US:g} us are needed")
+    if before == 0:
+        raise MeasurementError("EN starts to rise at the first sample, so the disabled state is not in the run")
     values = [("after_en_us", after_en_us)]
     notes = []
 
-    # Each stage's differential voltage just before EN rises, and its start
+    # Supply current of the settled disabled state, from the operating point until EN rises
+    values.append(("idd_disabled_ua", -time_mean(times, columns["i(vdd)"], times[0], times[before]) * 1e6))
+
+    # Each stage's outputs just before EN rises, and its start
     disabled_ok = 1
     starts = {}
     for ring in ("A", "B"):
         for index, (pname, nname) in enumerate(STAGES[ring], 1):
             vd = [high - low for high, low in zip(columns[pname], columns[nname])]
             pre = vd[before]
+            values.append((f"p_{ring.lower()}{index}_pre_v", columns[pname][before]))
+            values.append((f"n_{ring.lower()}{index}_pre_v", columns[nname][before]))
             values.append((f"d_{ring.lower()}{index}_pre_v", pre))
             if not held_low(pre):
                 disabled_ok = 0

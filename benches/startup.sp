@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 1u
 
 * Input at -20 mV, where ring A runs on its least tail current
-vcm cm 0 {vdd/2}
+vcm cm 0 {vdd/2-0.3}
 vinp inp cm -10m
 vinn inn cm 10m
 
@@ -21,10 +21,11 @@ ven en 0 pwl(0 0 0.2u 0 0.201u {vdd})
 
 .control
 set num_threads=1
-tran 0.5n 4.3u 0 0.5n
+tran 1n 4.3u 0 1n
+rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(xdut.ra_s1p) v(xdut.ra_s1n) v(xdut.ra_s2p) v(xdut.ra_s2n) v(xdut.ra_s3p) v(xdut.ra_s3n) v(outa_p) v(outa_n) v(xdut.rb_s1p) v(xdut.rb_s1n) v(xdut.rb_s2p) v(xdut.rb_s2n) v(xdut.rb_s3p) v(xdut.rb_s3n) v(outb_p) v(outb_n) v(en)
+wrdata startup.txt v(xdut.ra_s1p) v(xdut.ra_s1n) v(xdut.ra_s2p) v(xdut.ra_s2n) v(xdut.ra_s3p) v(xdut.ra_s3n) v(outa_p) v(outa_n) v(xdut.rb_s1p) v(xdut.rb_s1n) v(xdut.rb_s2p) v(xdut.rb_s2n) v(xdut.rb_s3p) v(xdut.rb_s3n) v(outb_p) v(outb_n) v(en) i(vdd)
 quit
 .endc
 .end

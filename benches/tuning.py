@@ -7,19 +7,17 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from channel_post import FLOOR, default_path, find_plateau, print_figures
+from channel_post import FLOOR, default_path, find_plateau, on_plateau, print_figures
 from frequency import MeasurementError, measure
-from tuning_decks import FORMS, levels, run_end
+from tuning_decks import FORMS, PERIODS, levels, needed, run_end, schedule
 
 # Vectors of the tuning decks after the time
 VECTORS = ("v(outa_p)", "v(outa_n)", "v(outb_p)", "v(outb_n)", "v(inp)", "v(inn)")
 RINGS = (("A", "v(outa_p)", "v(outa_n)"), ("B", "v(outb_p)", "v(outb_n)"))
 
 # Qualified periods skipped after each step of the short form, while VBIAS
-# and the tail gates settle, and periods measured on every form
-# (benches/tuning_decks.py gives the reason and each form's own count)
+# and the tail gates settle (each form's own count is in benches/tuning_decks.py)
 SETTLE = FORMS["tuning"][2]
-PERIODS = 3
 
 # A plateau's input must stay this close to its level, well under the long form's 1 mV step
 PLATEAU_TOLERANCE = 0.2e-3
@@ -86,12 +84,17 @@ def worst(nonlinearities):
 
 # Plateaus
 
+def windows(form):
+    """Window of every measured plateau of a form, lowest input first."""
+    return [on_plateau(start, stop, needed(form)) for _, start, stop in schedule(form)[1:]]
+
+
 def plateau_frequency(times, vd, first, last, settle=SETTLE):
     """Measure vd on one plateau with the shared detector's fixed counts."""
     return measure(times[first:last + 1], vd[first:last + 1], FLOOR, settle, PERIODS)
 
 
-def figures(times, columns, inputs, settle=SETTLE):
+def figures(times, columns, inputs, settle=SETTLE, form="tuning"):
     """Return the bench's figures as (name, value) pairs and its notes."""
     vin = [high - low for high, low in zip(columns["v(inp)"], columns["v(inn)"])]
     differences = {ring: [high - low for high, low in zip(columns[pname], columns[nname])]
@@ -100,7 +103,8 @@ def figures(times, columns, inputs, settle=SETTLE):
     # Each ring's frequency on each plateau
     curves = {"A": [], "B": []}
     values = []
-    notes = []
+    shortest = min(windows(form), key=lambda window: window.end - window.begin)
+    notes = [f"plateaus: the shortest {shortest.note()}"]
     for level in inputs:
         first, last = find_plateau(vin, level, PLATEAU_TOLERANCE)
         name = f"{'m' if level < 0 else 'p' if level > 0 else ''}{abs(level) * 1e3:g}"
@@ -142,13 +146,13 @@ def main(argv=None):
     parser.add_argument("file", nargs="?", help="wrdata file of the deck (default: FORM.txt in $SIGNOFF_DIR)")
     parser.add_argument("--form", choices=sorted(FORMS), default="tuning",
                         help="tuning (9 plateaus, default), tuning_long (41 plateaus) or tuning_settled "
-                             "(9 plateaus of 4 us)")
+                             "(9 longer plateaus)")
     arguments = parser.parse_args(argv)
     path = arguments.file or default_path(f"{arguments.form}.txt")
 
     return print_figures("tuning.py", path, VECTORS, run_end(arguments.form),
                          lambda times, columns: figures(times, columns, levels(arguments.form),
-                                                        FORMS[arguments.form][2]))
+                                                        FORMS[arguments.form][2], arguments.form))
 
 
 if __name__ == "__main__":

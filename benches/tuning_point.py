@@ -8,13 +8,11 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import centre
 import tuning
-from channel_post import PERIODS, SETTLE, default_path, print_figures
-
-# End of the transient of benches/tuning_point.sp and benches/tuning_point_fine.sp
-RUN_END = 2.5e-6
+from channel_post import default_path, print_figures
+from tuning_decks import POINT_END
 
 # Counts by the name that prefixes their figures
-COUNTS = (("centre_count", SETTLE, PERIODS), ("tuning_count", tuning.SETTLE, tuning.PERIODS))
+COUNTS = (("centre_count", centre.SETTLE, centre.PERIODS), ("tuning_count", tuning.SETTLE, tuning.PERIODS))
 
 
 def figures(times, columns):
@@ -22,7 +20,7 @@ def figures(times, columns):
     values = []
     notes = []
     for prefix, settle, periods in COUNTS:
-        found, found_notes = centre.figures(times, columns, settle, periods)
+        found, found_notes = centre.figures(times, columns, settle, periods, POINT_END)
         notes += [f"{prefix} ({settle} settling, {periods} measured): {note}" for note in found_notes]
         values += [(f"{prefix}_{name}", value) for name, value in found if name in ("fa_mhz", "fb_mhz")]
     return values, notes
@@ -33,7 +31,7 @@ def main(argv=None):
     parser.add_argument("file", nargs="?", default=default_path("tuning_point.txt"),
                         help="wrdata file of the deck (default: tuning_point.txt in $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
-    return print_figures("tuning_point.py", arguments.file, centre.VECTORS, RUN_END, figures)
+    return print_figures("tuning_point.py", arguments.file, centre.VECTORS, POINT_END, figures)
 
 
 if __name__ == "__main__":

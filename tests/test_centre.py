@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
 
 import centre
+from channel_post import EN_PWL, SLOWEST
 from progress import ProgressCase
 import wrdata
 
@@ -35,22 +36,33 @@ FB = 7.2e6
 MISMATCH = 4.081632653061224
 
 
+# A ring held to one side before its start, below the detector's band
+HELD = -0.3
+
+
 # Made-up runs
 
-def ring_wave(frequency, count, seed):
-    """Differential output of a ring, a sine when frequency is set and else a stopped ring."""
+def ring_wave(frequency, count, seed, start=None):
+    """Differential output of a ring, a sine when frequency is set and else a stopped ring.
+
+    With a start time the ring is held at HELD until then and rises from zero
+    at it, so its first qualified crossing is at start.
+    """
     if frequency is None:
         generator = random.Random(seed)
         return [generator.gauss(0.0, 1e-6) for _ in range(count)]
-    return [SWING / 2 * math.sin(2 * math.pi * frequency * index * STEP + 0.3) for index in range(count)]
+    if start is None:
+        return [SWING / 2 * math.sin(2 * math.pi * frequency * index * STEP + 0.3) for index in range(count)]
+    return [HELD if index * STEP < start else SWING / 2 * math.sin(2 * math.pi * frequency * (index * STEP - start))
+            for index in range(count)]
 
 
-def made_up_run(fa=FA, fb=FB, end=centre.RUN_END):
+def made_up_run(fa=FA, fb=FB, end=centre.RUN_END, start=None):
     count = int(round(end / STEP)) + 1
     times = [index * STEP for index in range(count)]
     columns = []
     for seed, frequency in ((1, fa), (2, fb)):
-        vd = ring_wave(frequency, count, seed)
+        vd = ring_wave(frequency, count, seed, start)
         columns.append([COMMON_MODE + value / 2 for value in vd])
         columns.append([COMMON_MODE - value / 2 for value in vd])
     return times, columns
@@ -169,6 +181,41 @@ class StoppedRingTests(Case):
         self.assertIn(f"f0 ring B: qualified crossings found {needed - 1} of {needed} needed, {needed - 1} in the run", notes)
 
 
+class WindowTests(Case):
+    """Rings that start at the window's latest start, either side of its lowest frequency."""
+
+    def read(self, frequency, start):
+        values, notes = self.post(fa=frequency, fb=FB, start=start)
+        fa = values["f0_mhz"][0] * 1e6
+        self.report(f"ring A at {frequency / 1e6:.5f} MHz from {start * 1e6:.4f} us reads {fa / 1e6:.6g} MHz")
+        return fa, notes
+
+    def test_window_of_the_deck(self):
+        window = centre.window()
+        self.report(window.note())
+        self.assertEqual(window.end, centre.RUN_END)
+        self.assertEqual(window.periods, centre.SETTLE + centre.PERIODS)
+        self.assertGreaterEqual(window.spare(SLOWEST), 1.0)
+
+    def test_just_above_the_lowest_frequency_is_read(self):
+        window = centre.window()
+        frequency = window.lowest * 1.02
+        fa, notes = self.read(frequency, window.begin)
+        self.assertLess(abs(fa / frequency - 1), 1e-5)
+        self.assertIn(f"f0: {window.note()}", notes)
+
+    def test_just_below_the_lowest_frequency_reads_zero(self):
+        window = centre.window()
+        fa, _ = self.read(window.lowest * 0.98, window.begin)
+        self.assertEqual(fa, 0.0)
+
+    def test_slowest_ring_is_read_with_a_period_to_spare(self):
+        window = centre.window()
+        for start in (window.begin, window.begin + 1 / SLOWEST):
+            fa, _ = self.read(SLOWEST, start)
+            self.assertLess(abs(fa / SLOWEST - 1), 1e-5)
+
+
 class BrokenFileTests(Case):
     """Every case must exit non-zero with an error on stderr and print no figure."""
 
@@ -236,11 +283,18 @@ class DeckTests(Case):
         tran = re.search(r"^tran\s+(\S+)\s+(\S+)\s+0\s+(\S+)$", text, re.M)
         wrdata = re.search(r"^wrdata\s+centre\.txt\s+(.*)$", text, re.M)
         self.report(f"tran {tran.groups()}, wrdata {wrdata.group(1)}")
-        self.assertEqual(tran.group(1), "0.5n")
-        self.assertEqual(tran.group(3), "0.5n")
+        self.assertEqual(tran.group(1), "1n")
+        self.assertEqual(tran.group(3), "1n")
         self.assertAlmostEqual(float(tran.group(2).rstrip("u")) * 1e-6, centre.RUN_END, delta=1e-15)
         self.assertEqual(tuple(wrdata.group(1).split()), centre.VECTORS)
         self.assertIn("set num_threads=1", text)
+
+    def test_deck_starts_from_the_running_bias(self):
+        text = DECK.read_text()
+        self.report(f"ven en 0 {EN_PWL}")
+        self.assertIn(f"\nven en 0 {EN_PWL}\n", text)
+        self.assertIn("\nvinp inp 0 {vdd/2-0.3}\n", text)
+        self.assertIn("\nvinn inn 0 {vdd/2-0.3}\n", text)
 
 
 class SignoffRunTests(Case):

@@ -81,7 +81,7 @@ class CountTests(ProgressCase):
             self.assertFalse(listed, f"{miss} meets {limit}% but is still listed as a miss")
 
     def test_short_count_agrees_with_a_long_run_at_ff_hot(self):
-        self.report("extracted channel at ff_hot, the bench's count and a 5.4 us run")
+        self.report("extracted channel at ff_hot, the bench's count and a 6 us run")
         short = simulate("centre", "ff_hot")
         long_run = simulate("centre_long", "ff_hot")
         self.compare(short, long_run, LONG_RUN_LIMIT_PCT, "centre_count_long_run")
