@@ -11,9 +11,10 @@ The delay stage is the source-coupled pair of Fig. 2 in the source-coupled-pair 
 | VBIAS | input | load gates, from the ring's replica device |
 | TAIL_GATE | input | tail device gate; the tail devices of a ring's four stages form its tail mirror |
 | TAIL_SOURCE | inout | tail device source, taken to VSS through the ring's enable switch |
+| LOAD_SOURCE | inout | source of the N-side load M3, taken to VDD through the ring's load switches |
 | VDD, VSS | supply | 3.3 V and ground; VSS ties the substrate through the p+ guard ring |
 
-The port order of the subcircuit is `INP INN OUTP OUTN VBIAS TAIL_GATE TAIL_SOURCE VDD VSS`. The enable switch sits outside the stage, in the ring, so that one switch can serve all four tail sources.
+The port order of the subcircuit is `INP INN OUTP OUTN VBIAS TAIL_GATE TAIL_SOURCE LOAD_SOURCE VDD VSS`. The enable switch and the load switches sit outside the stage, in the ring. The ring joins the LOAD_SOURCE ports of its four stages and opens the load switches while EN is low, so that the N-side loads draw no current into the ring's pull-downs (Ring cell, section Enable). M4, the P-side load, has its source on VDD.
 
 ## Devices
 
@@ -21,7 +22,7 @@ The port order of the subcircuit is `INP INN OUTP OUTN VBIAS TAIL_GATE TAIL_SOUR
 |---|---|---|---|---|
 | M1 | nfet_g5v0d10v5 | 4/4 | 2 | OUTN INP CS VSS |
 | M2 | nfet_g5v0d10v5 | 4/4 | 2 | OUTP INN CS VSS |
-| M3 | pfet_g5v0d10v5 | 1/8 | 1 | OUTN VBIAS VDD VDD |
+| M3 | pfet_g5v0d10v5 | 1/8 | 1 | OUTN VBIAS LOAD_SOURCE VDD |
 | M4 | pfet_g5v0d10v5 | 1/8 | 1 | OUTP VBIAS VDD VDD |
 | M5 | nfet_g5v0d10v5 | 2/8 | 2 | CS TAIL_GATE TAIL_SOURCE VSS |
 
@@ -43,7 +44,9 @@ The stage is built by `blocks/stage.tcl` from the leaf cells in `leaf/` with the
 
 Each device's units sit on a fixed pitch, with a dummy at each row end whose gate, source and drain are tied to the bulk. LVS drops the dummies. Horizontal metal2 tracks between the rows carry the nets, with a metal1 strap and a via from each terminal. OUTP and OUTN reach the loads on metal3 risers. The build script checks that the pair's A and B units share one centroid, and the package fails when two straps of different nets come closer than the metal1 spacing.
 
-The output tracks are kept apart by a VSS track in the middle channel and a VDD track in the load channel, and the input tracks by a VSS track, because coupling between the two outputs slows the ring twice over. OUTN still carries more wiring than OUTP (7.0 fF against 4.1 fF in the extraction), because the A units of the pair lie farther apart than the B units. Both rings use the same cell, so this asymmetry does not show in the ring mismatch.
+The output tracks are kept apart by a VSS track in the middle channel and the LOAD_SOURCE track in the load channel, and the input tracks by a VSS track, because coupling between the two outputs slows the ring twice over. OUTN still carries more wiring than OUTP (7.0 fF against 4.1 fF in the extraction), because the A units of the pair lie farther apart than the B units. Both rings use the same cell, so this asymmetry does not show in the ring mismatch.
+
+The LOAD_SOURCE track runs to both edges of the cell, so that the abutting stages of a ring join it into one line, and its pin sits at the track's left end. The load channel carries no VDD track. Each load dummy's source and drain bar is therefore tied by a metal1 strap to the n+ ring beside it, and M4's source pad is joined to the left dummy's bar.
 
 The loads are placed as D B A D, which is symmetric about the row centre but not common-centroid. A W = 1 um device cannot be split into parallel fingers of the same length, and the loads' mismatch moves the swing of one stage rather than ISS.
 
@@ -69,4 +72,4 @@ With TAIL_GATE tied to VDD instead of 1.5 V the tail device sits in deep triode 
 
 ## Sign-off
 
-`signoff run signoff/channel.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS (5 devices and 9 ports) and RC extraction for the stage. The planted fault `tests/faults/guard_ring_spacing.patch` moves the load ring's n-well to 0.05 um from the pair's p+ ring, and the faults check confirms that DRC then fails. The specification's rows stay open until the channel is built, as listed in `signoff/pending`.
+`signoff run signoff/channel.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS (5 devices and 10 ports) and RC extraction for the stage. The planted fault `tests/faults/guard_ring_spacing.patch` moves the load ring's n-well to 0.05 um from the pair's p+ ring, and the faults check confirms that DRC then fails. The specification's rows stay open until the channel is built, as listed in `signoff/pending`.
