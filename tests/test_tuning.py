@@ -173,6 +173,50 @@ class DeckTests(ProgressCase):
                 self.assertAlmostEqual(start - stop, tuning_decks.RAMP)
 
 
+class WindowTests(ProgressCase):
+    """Ring A at steady frequencies either side of the shortest plateau window's lowest frequency."""
+
+    def read_ring_a(self, frequency):
+        """Read ring A rising 1% over the inputs from frequency at -20 mV, ring B at F0."""
+        frequencies = [frequency * (1 + 0.25 * (x - INPUTS[0])) for x in INPUTS]
+        times, columns = made_up_run(frequencies, [F0] * len(INPUTS))
+        values, _ = tuning.figures(times, columns, INPUTS)
+        readings = [value for name, value in values if name.startswith("fa_")]
+        nonlinearity = dict(values)["nonlin_a_pct"]
+        return readings, nonlinearity
+
+    def shortest(self):
+        return min(tuning.windows("tuning"), key=lambda window: window.end - window.begin)
+
+    def test_windows_read_the_slowest_ring_with_a_period_to_spare(self):
+        window = self.shortest()
+        self.report(f"shortest window {window.note()}")
+        self.assertGreaterEqual(window.spare(), 1.0)
+
+    def test_just_above_the_lowest_frequency_is_read_on_every_plateau(self):
+        frequency = self.shortest().lowest * 1.02
+        readings, nonlinearity = self.read_ring_a(frequency)
+        self.report(f"ring A at {frequency / 1e6:.4f} MHz reads {min(readings):.4f} to {max(readings):.4f} MHz")
+        for reading, x in zip(readings, INPUTS):
+            self.assertAlmostEqual(reading * 1e6 / (frequency * (1 + 0.25 * (x - INPUTS[0]))), 1.0, places=4)
+        self.assertLess(nonlinearity, 0.01)
+
+    def test_just_below_the_lowest_frequency_reads_zero(self):
+        frequency = self.shortest().lowest * 0.98
+        readings, nonlinearity = self.read_ring_a(frequency)
+        self.report(f"ring A at {frequency / 1e6:.4f} MHz reads 0 on {readings.count(0.0)} of {len(readings)} plateaus")
+        self.assertIn(0.0, readings)
+        self.assertEqual(nonlinearity, tuning.FAILED_NONLINEARITY)
+
+    def test_a_period_below_reads_zero_on_every_plateau(self):
+        window = self.shortest()
+        frequency = (window.periods - 1) / (window.end - window.begin) * 0.98
+        readings, nonlinearity = self.read_ring_a(frequency)
+        self.report(f"ring A at {frequency / 1e6:.4f} MHz reads 0 on {readings.count(0.0)} of {len(readings)} plateaus")
+        self.assertEqual(readings, [0.0] * len(readings))
+        self.assertEqual(nonlinearity, tuning.FAILED_NONLINEARITY)
+
+
 class RunTests(ProgressCase):
     @classmethod
     def setUpClass(cls):

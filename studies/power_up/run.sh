@@ -6,7 +6,7 @@ cd "$(dirname "$0")/../.."
 CONFIG=studies/power_up/power_up.toml
 OUT_PREFIX=build/signoff/power_up
 LOGS=build/signoff/power_up.logs
-BENCHES=${BENCHES:-"vdd_ramp iref_late en_settled"}
+BENCHES=${BENCHES:-"vdd_ramp iref_late en_settled en_after_ramp"}
 CORNERS=${CORNERS:-"tt ss_cold ff_hot"}
 export CONFIG OUT_PREFIX LOGS
 
