@@ -21,6 +21,10 @@ namespace eval ::sizing {
     variable channel_stages 4
     variable supply_limit 25e-6
 
+    # Unit counts of the bias mirror, and of the diode MPD against each transconductor tail
+    variable mirror_units {reference 5 copy 2}
+    variable tail_units {diode 1 tail 2}
+
     # Devices of the model decks, with the stage's finger sizes
     variable devices {
         pair {instance xpair cell nfet_g5v0d10v5 w pair_finger_w l pair_l}
@@ -543,16 +547,28 @@ proc ::sizing::extension {params caps shape vdd stages iss vsw wire} {
 
 # Current tally of the channel's blocks
 
-proc ::sizing::tally {iss} {
+proc ::sizing::bias_chain {} {
     variable iref
+    variable mirror_units
+    variable tail_units
+
+    # Copy IREF into the diode, then the diode into each tail
+    set diode [expr {$iref * [dict get $mirror_units copy] / double([dict get $mirror_units reference])}]
+    set tail [expr {$diode * [dict get $tail_units tail] / double([dict get $tail_units diode])}]
+    return [dict create reference $iref diode $diode tail $tail]
+}
+
+proc ::sizing::tally {iss} {
     variable channel_stages
     set iss [number ISS $iss]
     if {$iss <= 0} {
         error "ISS $iss A must be above zero"
     }
+    set chain [bias_chain]
     set lines [list \
-        bias_mirror [expr {2 * $iref}] \
-        transconductor [expr {2 * $iref}] \
+        bias_mirror [dict get $chain reference] \
+        bias_diode [dict get $chain diode] \
+        transconductor [expr {2 * [dict get $chain tail]}] \
         ring_a [expr {$channel_stages * $iss}] \
         ring_b [expr {$channel_stages * $iss}] \
         replica_a [expr {$iss / 2.0}] \
@@ -625,6 +641,7 @@ proc ::sizing::report_tally {corner_name iss {header 1}} {
         show iss_ua $iss 1e-6
     }
     show iref_ua $iref 1e-6
+    show i0_ua [dict get [bias_chain] tail] 1e-6
     show ring_stages $channel_stages
     foreach {name current} $lines {
         show ${name}_ua $current 1e-6

@@ -33,6 +33,7 @@ TOP_NETS = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "iref": "iref"
             "outa_p": "outa_p", "outa_n": "outa_n", "outb_p": "outb_p", "outb_n": "outb_n"}
 KIT_PREFIX = "sky130_fd_pr__"
 FETS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
+COMMON_MODE_DROP = 0.3
 EN_RISE = 0.1e-6
 STEP = 0.5e-9
 STOP = 3e-6
@@ -65,10 +66,11 @@ GROUPS = [
     Group("replica_mirror", "replica mirror devices", ["xringa.xmmr?", "xringb.xmmr?"]),
     Group("stage_load", "stage loads", ["xringa.x?.xm3", "xringa.x?.xm4", "xringb.x?.xm3", "xringb.x?.xm4"]),
     Group("stage_pair", "stage pairs", ["xringa.x?.xm1", "xringa.x?.xm2", "xringb.x?.xm1", "xringb.x?.xm2"]),
+    Group("gm_diode", "transconductor bias diode", ["xgm.xmpd1", "xgm.xmpd2"]),
     Group("bias", "bias mirror", ["xbias.*"]),
-    Group("switch", "enable switches, pull-downs, balance devices and the EN inverter",
-          ["xringa.xms?", "xringa.xmpd?", "xringa.xmbl?", "xringa.xmin?",
-           "xringb.xms?", "xringb.xmpd?", "xringb.xmbl?", "xringb.xmin?"]),
+    Group("switch", "enable switches, load switches, pull-downs, balance devices and the EN inverter",
+          ["xringa.xms?", "xringa.xmsl?", "xringa.xmpd?", "xringa.xmbl?", "xringa.xmin?",
+           "xringb.xms?", "xringb.xmsl?", "xringb.xmpd?", "xringb.xmbl?", "xringb.xmin?"]),
 ]
 ALL_ON = "all_on"
 
@@ -291,8 +293,8 @@ def deck(title, corner, devices_text, section, seed=None, extra=(), offset=0.0, 
         "",
         "vdd vdd 0 {vdd}",
         f"iref vdd iref {IREF:g}",
-        f"vinp inp 0 {{vdd/2 + {offset / 2:g}}}",
-        f"vinn inn 0 {{vdd/2 - {offset / 2:g}}}",
+        f"vinp inp 0 {{vdd/2 - {COMMON_MODE_DROP:g} + {offset / 2:g}}}",
+        f"vinn inn 0 {{vdd/2 - {COMMON_MODE_DROP:g} - {offset / 2:g}}}",
         f"ven en 0 pwl(0 0 {EN_RISE:g} 0 {EN_RISE + 1e-9:g} {{vdd}})",
         f"caload_p outa_p 0 {LOAD:g}",
         f"caload_n outa_n 0 {LOAD:g}",
@@ -610,8 +612,8 @@ def operating_currents(corner_name, devices):
         *device_lines(devices),
         "vdd vdd 0 {vdd}",
         f"iref vdd iref {IREF:g}",
-        "vinp inp 0 {vdd/2}",
-        "vinn inn 0 {vdd/2}",
+        f"vinp inp 0 {{vdd/2 - {COMMON_MODE_DROP:g}}}",
+        f"vinn inn 0 {{vdd/2 - {COMMON_MODE_DROP:g}}}",
         "ven en 0 {vdd}",
         ".control",
         "set num_threads=1",
@@ -662,6 +664,8 @@ def run_sensitivity(corner_name, devices, workers, step=1.0, report=print):
     currents = operating_currents(corner_name, devices)
     for key, current in currents.items():
         report(f"{key}: {PROBES[key]} carries {current * 1e6:.4f} uA")
+    ratio = tail_to_replica(currents)
+    report(f"a tail unit carries {ratio:.4f} times the replica's current")
 
     cases = [("nominal", None, 0.0)]
     for knob in KNOBS:
@@ -687,7 +691,13 @@ def run_sensitivity(corner_name, devices, workers, step=1.0, report=print):
     late = sensitivity_lines({name: values[1] for name, values in measured.items()}, step)
     lines += [line.replace(" = ", "_late = ", 1) for line in late[2:] if "_plus_" not in line
               and "_minus_" not in line]
+    lines.append(f"tail_to_replica = {ratio:.4f}")
     return currents, measured, lines
+
+
+def tail_to_replica(currents):
+    """Return a tail unit's current over the replica's, which its mirror carries."""
+    return currents["tail_current"] / currents["replica_feed"]
 
 
 def sensitivity_lines(measured, step=1.0):

@@ -226,24 +226,35 @@ test temperature-3 {a tempmod other than 0 fails} -body {
 } -returnCodes error -result {tempmod of the load device is 1, and only tempmod = 0 is corrected here}
 
 # Current tally
-test tally-1 {the design tally is 22 uA} -body {
+test tally-1 {the tally at ISS = 2 uA is 21 uA} -body {
     puts "sizing: tally at ISS = 2 uA"
     lassign [run_script --corner ss_cold --tally --iss 2e-6] status output
     list $status [figure $output total_ua] [figure $output ring_a_ua] [figure $output replica_b_ua] \
         [regexp {same at every corner} $output] [regexp {tally_over} $output]
-} -result {0 22 8 1 1 0}
-test tally-2 {a total just past 25 uA is flagged} -body {
-    puts "sizing: tally at ISS = 2.3344444 uA (25.01 uA)"
-    lassign [run_script --corner tt --tally --iss 2.3344444e-6] status output
+} -result {0 21 8 1 1 0}
+test tally-2 {the bias chain follows its unit counts} -body {
+    puts "sizing: IREF through MNR, 2/5 of it through MPD, each tail twice MPD"
+    lassign [run_script --corner tt --tally] status output
+    list $status [figure $output bias_mirror_ua] [figure $output bias_diode_ua] [figure $output i0_ua] \
+        [figure $output transconductor_ua]
+} -result {0 1 0.4 0.8 1.6}
+test tally-3 {the tally at the chain's ISS of 2 I0} -body {
+    puts "sizing: tally at ISS = 1.6 uA"
+    lassign [run_script --corner tt --tally --iss 1.6e-6] status output
+    list $status [figure $output total_ua] [figure $output ring_b_ua] [figure $output replica_a_ua]
+} -result {0 17.4 6.4 0.8}
+test tally-4 {a total just past 25 uA is flagged} -body {
+    puts "sizing: tally at ISS = 2.4455556 uA (25.01 uA)"
+    lassign [run_script --corner tt --tally --iss 2.4455556e-6] status output
     list $status [figure $output total_ua] \
         [regexp -line {^tally_over: the total of 25.01 uA is above the 25 uA supply_current row$} $output]
 } -result {1 25.01 1}
-test tally-3 {a total just under 25 uA is not flagged} -body {
-    puts "sizing: tally at ISS = 2.3322222 uA (24.99 uA)"
-    lassign [run_script --corner ff_hot --tally --iss 2.3322222e-6] status output
+test tally-5 {a total just under 25 uA is not flagged} -body {
+    puts "sizing: tally at ISS = 2.4433333 uA (24.99 uA)"
+    lassign [run_script --corner ff_hot --tally --iss 2.4433333e-6] status output
     list $status [figure $output total_ua] [regexp {tally_over} $output]
 } -result {0 24.99 0}
-test tally-4 {the tally is the same at every corner} -body {
+test tally-6 {the tally is the same at every corner} -body {
     set totals {}
     foreach corner {tt ss_cold ff_hot} {
         lassign [run_script --corner $corner --tally --iss 2e-6] status output
@@ -251,11 +262,11 @@ test tally-4 {the tally is the same at every corner} -body {
     }
     expr {[lindex $totals 0] eq [lindex $totals 1] && [lindex $totals 1] eq [lindex $totals 2]}
 } -result 1
-test tally-5 {the tally refuses an unknown corner} -body {
+test tally-7 {the tally refuses an unknown corner} -body {
     run_script --corner warm --tally
 } -result {1 {ring_frequency.tcl: error: unknown corner 'warm' (known: tt, ss_cold, ff_hot)}}
 
-test tally-6 {the default run prints the five equations and the tally} -body {
+test tally-8 {the default run prints the five equations and the tally} -body {
     puts "sizing: default run at tt"
     lassign [run_script --corner tt --dump [file join $cases tt.txt]] status output
     set found {}
@@ -264,12 +275,12 @@ test tally-6 {the default run prints the five equations and the tally} -body {
     }
     list $status $found [regexp {tally_over} $output]
 } -result {0 {1 1 1 1 1 1} 0}
-test tally-7 {the default run flags a tally over the row} -body {
-    puts "sizing: default run at ISS = 2.5 uA (26.5 uA)"
+test tally-9 {the default run flags a tally over the row} -body {
+    puts "sizing: default run at ISS = 2.5 uA (25.5 uA)"
     lassign [run_script --corner tt --dump [file join $cases tt.txt] --iss 2.5e-6] status output
     list $status [figure $output total_ua] [expr {[figure $output f_eq26_mhz] > 0}]
-} -result {1 26.5 1}
-test tally-8 {the equations alone print no tally} -body {
+} -result {1 25.5 1}
+test tally-10 {the equations alone print no tally} -body {
     lassign [run_script --corner tt --dump [file join $cases tt.txt] --iss 2.5e-6 --equations] status output
     list $status [regexp {total_ua|tally} $output]
 } -result {0 0}

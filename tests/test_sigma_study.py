@@ -178,6 +178,42 @@ class DeckCase(ProgressCase):
         self.assertNotIn(study.ALL_ON, [group.key for group in study.GROUPS])
 
 
+class ChannelNetlistCase(ProgressCase):
+    """The project's groups against the channel netlist that make netlists writes."""
+
+    def setUp(self):
+        super().setUp()
+        if not study.NETLIST.exists():
+            self.skipTest(f"{study.NETLIST} is not built")
+        self.devices = study.flatten(study.read_netlist(study.NETLIST.read_text()))
+
+    def test_groups_split_the_channel(self):
+        members = study.group_members(self.devices)
+        self.report(", ".join(f"{key} {len(names)}" for key, names in members.items()))
+        self.assertEqual(members["gm_diode"], ["xgm.xmpd1", "xgm.xmpd2"])
+        self.assertEqual(members["bias"], ["xbias.xmnr", "xbias.xmnm"])
+        switches = [name for name in members["switch"] if ".xmsl" in name]
+        self.assertEqual(len(switches), 16)
+        fets = [device for device in self.devices if device.cell in study.FETS]
+        self.assertEqual(sum(len(names) for names in members.values()), len(fets))
+
+    def test_load_switches_in_no_group_fail(self):
+        groups = [group._replace(patterns=[pattern for pattern in group.patterns if ".xmsl" not in pattern])
+                  for group in study.GROUPS]
+        with self.assertRaises(StudyError) as caught:
+            study.group_members(self.devices, groups)
+        self.report(str(caught.exception)[:90] + " ...")
+        self.assertIn("fets in no group: xringa.xmsl1", str(caught.exception))
+
+    def test_diode_in_two_groups_fails(self):
+        groups = [group._replace(patterns=group.patterns + ["xgm.xmpd?"]) if group.key == "bias" else group
+                  for group in study.GROUPS]
+        with self.assertRaises(StudyError) as caught:
+            study.group_members(self.devices, groups)
+        self.report(str(caught.exception))
+        self.assertIn("xgm.xmpd1 is in groups gm_diode and bias", str(caught.exception))
+
+
 class DeckTextCase(ProgressCase):
     def test_sample_deck(self):
         corner = study.CORNERS["ss_cold"]
@@ -198,11 +234,11 @@ class DeckTextCase(ProgressCase):
     def test_deterministic_deck_and_offset(self):
         corner = study.CORNERS["tt"]
         text = study.deck("title", corner, [], "tt", offset=1e-3, supply=True, pdk_root="/pdk")
-        self.report("no setseed, offset split over both inputs, i(vdd) written")
+        self.report("no setseed, offset split over both inputs at VDD/2 - 0.3 V, i(vdd) written")
         self.assertNotIn("setseed", text)
         self.assertNotIn("mc_source", text)
-        self.assertIn("vinp inp 0 {vdd/2 + 0.0005}", text)
-        self.assertIn("vinn inn 0 {vdd/2 - 0.0005}", text)
+        self.assertIn("vinp inp 0 {vdd/2 - 0.3 + 0.0005}", text)
+        self.assertIn("vinn inn 0 {vdd/2 - 0.3 - 0.0005}", text)
         self.assertIn("v(outb_n) i(vdd)", text)
 
     def test_missing_kit_fails(self):
@@ -528,6 +564,11 @@ class KnobCase(ProgressCase):
         with self.assertRaises(StudyError) as caught:
             study.sensitivity_lines({"nominal": 0.0, "replica_feed_plus": 0.8})
         self.report(str(caught.exception)[:70] + " ...")
+
+    def test_tail_to_replica(self):
+        ratio = study.tail_to_replica({"tail_current": 1.6e-6, "replica_feed": 0.79e-6})
+        self.report(f"1.6 uA a tail unit on 0.79 uA in the replica: {ratio:.4f}")
+        self.assertAlmostEqual(ratio, 1.6 / 0.79)
 
     def test_operating_currents_parse(self):
         probes = {"replica_feed": "@m.xringa.xmmr1.msky130_fd_pr__nfet_g5v0d10v5"}

@@ -128,19 +128,24 @@ The extension does not reach the 3% of the extended_equation_error row. Its larg
 
 ## Current tally
 
-The script's default run ends with the tally, and `tclsh sizing/ring_frequency.tcl --corner C --tally [--iss A]` prints it alone. It derives each block's current from IREF = 1 uA, ISS and the channel's four stages a ring, and sums them against the 25 uA of the specification's supply_current row.
+The script's default run ends with the tally, and `tclsh sizing/ring_frequency.tcl --corner C --tally [--iss A]` prints it alone. It derives the bias chain's currents from IREF = 1 uA through its unit counts, and the rings' currents from ISS and the channel's four stages a ring. It sums them against the 25 uA of the specification's supply_current row.
 
-| block (strand-tile architecture, section Blocks) | derived as | current at ISS = 2 uA |
-|---|---|---|
-| bias mirror | IREF plus its PMOS diode branch, 2 IREF | 2 uA |
-| transconductor | two PMOS tails of IREF, 2 IREF | 2 uA |
-| ring A | 4 ISS | 8 uA |
-| ring B | 4 ISS | 8 uA |
-| replica A | ISS/2 | 1 uA |
-| replica B | ISS/2 | 1 uA |
-| total | 4 IREF + 9 ISS | 22 uA against 25 uA |
+The bias mirror is one NMOS row of W = 2 um, L = 8 um units, five in MNR and two in MNM, so MNM sinks 2/5 of IREF. That current comes from VDD through the transconductor's diode MPD, which is one unit of the tails' stacking. Each tail holds two such units and carries I0 = 2 x 2/5 IREF = 0.8 uA, which the script prints as `i0_ua`. The tails' current returns to VSS through the input pair and the output diodes, so the output diodes have no line of their own.
 
-Mirror ratios set every line, so the tally is the same at every corner, and the script says so in its output. The command above gave a total of 22 uA with exit status 0 at tt, ss_cold and ff_hot. A total above 25 uA prints a line `tally_over: the total of ... uA is above the 25 uA supply_current row` and exits with status 1, in the default run as well as with `--tally`. The 3 uA of headroom allows ISS up to 2.333 uA.
+| block (strand-tile architecture, section Blocks) | derived as | at ISS = 2 uA | at ISS = 1.6 uA |
+|---|---|---|---|
+| bias mirror, MNR | IREF | 1 uA | 1 uA |
+| bias diode, MNM through MPD | 2/5 IREF | 0.4 uA | 0.4 uA |
+| transconductor | two tails of I0 = 4/5 IREF | 1.6 uA | 1.6 uA |
+| ring A | 4 ISS | 8 uA | 6.4 uA |
+| ring B | 4 ISS | 8 uA | 6.4 uA |
+| replica A | ISS/2 | 1 uA | 0.8 uA |
+| replica B | ISS/2 | 1 uA | 0.8 uA |
+| total | 3 IREF + 9 ISS | 21 uA against 25 uA | 17.4 uA against 25 uA |
+
+ISS is the `--iss` given, 2 uA by default, as for the equations. A stage's tail unit has twice the W/L of the output diode's stack, so the bias chain sets ISS = 2 I0 = 1.6 uA, and the last column is the tally at that ISS (`--iss 1.6e-6`).
+
+Mirror ratios set every line, so the tally is the same at every corner, and the script says so in its output. `--tally` gave a total of 21 uA with exit status 0 at tt, ss_cold and ff_hot. A total above 25 uA prints a line `tally_over: the total of ... uA is above the 25 uA supply_current row` and exits with status 1, in the default run as well as with `--tally`. The 4 uA of headroom at ISS = 2 uA allows ISS up to 2.444 uA.
 
 ## The equations against the extracted rings
 
@@ -260,7 +265,9 @@ The study script `sizing/sigma_study.py` (Python 3, standard library and the sha
 | `--list` | | print the groups with their instances, gate areas and the kit's sigma of VT |
 | `--netlist FILE` | build/netlist/channel.spice | the netlist to read |
 
-The script flattens the netlist into one line for every kit device, named by its path (for example `xringa.x1.xm5`, the tail unit of stage 1 in ring A). It drives the channel from the disabled state, with EN low until 0.1 us, both inputs at VDD/2, 1 uA into IREF from VDD, 10 fF on each output, `reltol=1e-4 rshunt=1e12`, a 0.5 ns step cap and 3 us of simulated time. Both rings are measured with the shared detector (floor 0.5 V, 3 settling and 7 measured periods). Each run has its own folder, `build/sigma/CORNER/GROUP/seed_NN` for the samples, and the script keeps a copy of the netlist it read in `build/sigma/CORNER/channel.spice`. The samples use the kit's sections with mismatch (tt_mm, ss_mm, ff_mm) and redraw it with `setseed N` and `mc_source`. Note that these sections hold nominal resistance and capacitance, so the study runs ss_cold without the high resistance and capacitance of the specification's corner.
+The script flattens the netlist into one line for every kit device, named by its path (for example `xringa.x1.xm5`, the tail unit of stage 1 in ring A). It drives the channel from the disabled state, with EN low until 0.1 us, both inputs at the benches' common mode of VDD/2 - 0.3 V, 1 uA into IREF from VDD, 10 fF on each output, `reltol=1e-4 rshunt=1e12`, a 0.5 ns step cap and 3 us of simulated time. Both rings are measured with the shared detector (floor 0.5 V, 3 settling and 7 measured periods). Each run has its own folder, `build/sigma/CORNER/GROUP/seed_NN` for the samples, and the script keeps a copy of the netlist it read in `build/sigma/CORNER/channel.spice`. The samples use the kit's sections with mismatch (tt_mm, ss_mm, ff_mm) and redraw it with `setseed N` and `mc_source`. Note that these sections hold nominal resistance and capacitance, so the study runs ss_cold without the high resistance and capacitance of the specification's corner.
+
+The channel's benches start from the running bias instead, with EN high at the operating point and low from 21 to 31 ns. The study keeps its own start from the disabled state, which still works with the load switches that cut the N-side loads while EN is low. In a side check on three all-on seeds at ss_cold, the two starts gave errors within 0.007% of each other, and each within 0.007% of its reading after 12 settling periods.
 
 The study stops with exit status 1 and a message at the first failure. This covers a ring that reads 0, a failed or short ngspice run, an error line in the ngspice log, a netlist line that is not a subcircuit instance or does not parse, a fet in no group or in two, and a group pattern that matches nothing.
 
@@ -286,96 +293,108 @@ The gate area per side is the sum over the devices of one ring (or one side of t
 | stage_tail, tail units | xringa.x1.xm5 to x4.xm5, likewise in xringb | nfet, 2 units W/L = 2/8 in each stage | 32 um2 a stage | 1.45 mV a stage |
 | stage_load, stage loads | xm3 and xm4 of every stage | pfet, 1 unit W/L = 1/8, 8 in a ring | 8 um2 a load | 4.24 mV a load |
 | stage_pair, stage pairs | xm1 and xm2 of every stage | nfet, 2 units W/L = 4/4 | 32 um2 a device | 1.45 mV a device |
-| bias, bias mirror | xbias.xmnr, xmnm, xmpd | shared by both sides | 32, 32 and 128 um2 | |
-| switch | enable switches, pull-downs, balance devices and the EN inverter of both rings | single units of 0.5 and 1 um2 | | |
+| gm_diode, transconductor bias diode | xgm.xmpd1, xmpd2 | pfet, 2 series levels of one W/L = 16/8 unit | 256 um2, shared by both sides | 0.75 mV |
+| bias, bias mirror | xbias.xmnr, xmnm | nfet, 5 and 2 units W/L = 2/8 | 80 and 32 um2, shared by both sides | 0.92 and 1.45 mV |
+| switch | enable switches, load switches (xmsl1 to xmsl8), pull-downs, balance devices and the EN inverter of both rings | single units of 0.5 and 1 um2 | | |
+
+The diode MPD sets both transconductor tails, so its mismatch moves both sides alike, as the bias mirror's does. It has a group of its own, outside gm_tail, whose share comes from the difference between the two sides, and outside bias, so that the study reads the two shared parts apart.
 
 ### Sensitivities
 
-The sensitivities come from runs without mismatch (kit section ss at -40 C and 3.0 V for ss_cold). Each knob moves one quantity of ring A by one step up and one step down, and the figure is the central slope of 100 (fA - fB) / mean(fA, fB), so a positive value means that ring A runs faster. The script first runs an operating point with EN high to find the currents that the knobs scale. At ss_cold these are 0.7586 uA in ring A's replica mirror, 1.5331 uA in a tail unit and 0.7587 uA in the output diode and in the transconductor tail of side A.
+The sensitivities come from runs without mismatch (kit section ss at -40 C and 3.0 V for ss_cold). Each knob moves one quantity of ring A by one step up and one step down, and the figure is the central slope of 100 (fA - fB) / mean(fA, fB), so a positive value means that ring A runs faster. The script first runs an operating point with EN high to find the currents that the knobs scale. At ss_cold these are 0.7899 uA in ring A's replica mirror, 1.5948 uA in a tail unit and 0.7901 uA in the output diode and in the transconductor tail of side A.
 
-    python3 sizing/sigma_study.py --corner ss_cold --sensitivity --workers 4
+    python3 sizing/sigma_study.py --corner ss_cold --sensitivity --workers 2
 
 The tt and ff_hot columns come from the same command with `--corner tt` and `--corner ff_hot`.
 
 | knob | how it is applied | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
-| replica feed | current source across ring A's replica mirror stack (VBIAS_A to VSS), +/-1% | +0.494 %/% | +0.497 %/% | +0.496 %/% |
-| tail current, four units | current source across each of ring A's four tail units, +/-1%, switched with EN | +0.032 %/% | +0.042 %/% | +0.050 %/% |
-| tail current, one unit | the same on stage 1's tail unit alone | +0.008 %/% | +0.011 %/% | +0.014 %/% |
-| common current I0 | current source from VDD into ring A's output diode, which moves the tails and the replica together, +/-1% | +0.522 %/% | +0.535 %/% | +0.542 %/% |
-| transconductor tail | current source from VDD into side A's source node, across its tail stack, +/-1% | +0.341 %/% | +0.338 %/% | +0.336 %/% |
-| replica VT | every load gate of ring A held 1 mV below VBIAS_A, as a replica with 1 mV more of VT magnitude | +0.119 %/mV | +0.100 %/mV | +0.088 %/mV |
-| one load VT | the gate of stage 1's load XM3 alone held 1 mV below VBIAS_A, as a load with 1 mV less of VT magnitude | +0.0147 %/mV | +0.0123 %/mV | +0.0108 %/mV |
-| input offset | 1 mV of differential input, INP above INN | +0.406 %/mV | +0.373 %/mV | +0.344 %/mV |
+| replica feed | current source across ring A's replica mirror stack (VBIAS_A to VSS), +/-1% | +0.500 %/% | +0.502 %/% | +0.502 %/% |
+| tail current, four units | current source across each of ring A's four tail units, +/-1%, switched with EN | +0.018 %/% | +0.033 %/% | +0.041 %/% |
+| tail current, one unit | the same on stage 1's tail unit alone | +0.006 %/% | +0.010 %/% | +0.013 %/% |
+| common current I0 | current source from VDD into ring A's output diode, which moves the tails and the replica together, +/-1% | +0.516 %/% | +0.531 %/% | +0.539 %/% |
+| transconductor tail | current source from VDD into side A's source node, across its tail stack, +/-1% | +0.339 %/% | +0.334 %/% | +0.330 %/% |
+| replica VT | every load gate of ring A held 1 mV below VBIAS_A, as a replica with 1 mV more of VT magnitude | +0.117 %/mV | +0.100 %/mV | +0.090 %/mV |
+| one load VT | the gate of stage 1's load XM3 alone held 1 mV below VBIAS_A, as a load with 1 mV less of VT magnitude | +0.0149 %/mV | +0.0126 %/mV | +0.0112 %/mV |
+| input offset | 1 mV of differential input, INP above INN | +0.400 %/mV | +0.378 %/mV | +0.355 %/mV |
 
 The replica's threshold cannot take a series source inside a diode. A replica whose VT magnitude is 1 mV larger carries its current with its gate 1 mV lower, and every load gate follows the replica's gate. The study therefore puts a 1 mV source between VBIAS_A and the load gates, which moves the loads exactly as that replica would while the replica and its current stay as they are.
 
-The knobs add up at this step. The common current moves the replica feed and the four tails together, and 0.494 + 0.032 = 0.526 against the measured 0.522. At ss_cold the upward and downward steps give slopes within 2% of each other, and the script's second reading after 12 settling periods (the `_late` figures, on 4.5 us runs) lies within 1.3% of the first. The tail units are the exception in both, with small slopes that read 0.029 and 0.036 for four units up and down, and 0.026 after 12 settling periods.
+The knobs add up at this step. The common current moves the replica feed and the four tails together, and 0.500 + 0.018 = 0.518 against the measured 0.516 at ss_cold. At ss_cold the upward and downward steps give slopes within 2% of each other, and the script's second reading after 12 settling periods (the `_late` figures, on 4.5 us runs) lies within 1.6% of the first. The tail units are the exception in both, with small slopes that read 0.015 and 0.021 for four units up and down, and 0.015 after 12 settling periods.
 
 The tail sources follow EN. A first version of the knob used a plain source, which kept flowing while EN was low and charged the tail's source node above the open switch. The kick that this node gave the tail gates when EN rose outlasted the 3 settling periods, and on an earlier schematic stage 1's tail unit alone read -0.38 %/% after 3 settling periods and about -0.06 %/% after 12.
 
-The replica feed and the tail current depend on the ratio of the tail current to the replica's current, which sets where the loads sit against the edge of saturation. Here a tail unit carries 2.02 times the replica's current at ss_cold (2.08 at tt, 2.14 at ff_hot), close to the 2 that the replica's size assumes, and the tail current alone hardly moves the ring. An earlier schematic, whose tail unit carried 2.31 times the replica's current at ss_cold, gave +0.787 for the replica feed and -0.220 for the four tails with the same command. The replica feed near 0.5 is close to the 0.59 of the second-review study (strand-tile architecture, section Transconductor and bias).
+The replica feed and the tail current depend on the ratio of the tail current to the replica's current, which sets where the loads sit against the edge of saturation. Here a tail unit carries 2.02 times the replica's current at ss_cold, 2.08 at tt and 2.14 at ff_hot (`tail_to_replica`, 2.0189, 2.0809 and 2.1398), close to the 2 that the replica's size assumes, and the tail current alone hardly moves the ring. An earlier schematic, whose tail unit carried 2.31 times the replica's current at ss_cold, gave +0.787 for the replica feed and -0.220 for the four tails with the same command. The replica feed near 0.5 is close to the 0.59 of the second-review study (strand-tile architecture, section Transconductor and bias).
 
 ### Allocation at ss_cold
 
-`python3 sizing/sigma_study.py --corner ss_cold --samples 40 --workers 4` ran 440 transients (10 groups and all_on, 40 seeds each) in 11 minutes 44 seconds.
+`python3 sizing/sigma_study.py --corner ss_cold --samples 40 --workers 2` ran 480 transients (11 groups and all_on, 40 seeds each) in 34 minutes 38 seconds, on a machine that other runs kept busy.
 
 | line | gate area per side | sensitivity used | predicted share | measured share (sigma) | mean | of the variance |
 |---|---|---|---|---|---|---|
-| input pair (gm_pair) | 256 um2 a device | input offset, +0.406 %/mV | 0.431% | 0.441% | +0.051% | 30% |
-| transconductor tails (gm_tail) | 512 um2 | transconductor tail, +0.341 %/% | | 0.387% | -0.091% | 23% |
-| stage loads (stage_load) | 8 loads of 8 um2 | one load VT, +0.0147 %/mV | 0.249% | 0.321% | +0.056% | 16% |
-| replica mirror devices (replica_mirror) | 256 um2 | replica feed, +0.494 %/% | 0.276% | 0.320% | +0.090% | 16% |
-| output diodes (diode) | 256 um2 | common current, +0.522 %/% | 0.292% | 0.301% | -0.016% | 14% |
-| replicas (replica) | 256 um2 | replica VT, +0.119 %/mV | 0.126% | 0.113% | -0.006% | 2% |
-| tail units (stage_tail) | 4 units of 32 um2 | one tail unit, +0.008 %/% | 0.026% | 0.030% | +0.007% | 0.1% |
-| stage pairs (stage_pair) | 8 devices of 32 um2 | | | 0.003% | 0.000% | 0% |
-| switches (switch) | | | | 0.0002% | 0.0001% | 0% |
+| input pair (gm_pair) | 256 um2 a device | input offset, +0.400 %/mV | 0.425% | 0.540% | +0.047% | 37% |
+| output diodes (diode) | 256 um2 | common current, +0.516 %/% | 0.289% | 0.364% | -0.056% | 17% |
+| replica mirror devices (replica_mirror) | 256 um2 | replica feed, +0.500 %/% | 0.280% | 0.364% | -0.025% | 17% |
+| transconductor tails (gm_tail) | 512 um2 | transconductor tail, +0.339 %/% | | 0.342% | +0.065% | 15% |
+| stage loads (stage_load) | 8 loads of 8 um2 | one load VT, +0.0149 %/mV | 0.253% | 0.309% | +0.005% | 12% |
+| replicas (replica) | 256 um2 | replica VT, +0.117 %/mV | 0.124% | 0.159% | +0.021% | 3% |
+| tail units (stage_tail) | 4 units of 32 um2 | one tail unit, +0.006 %/% | 0.019% | 0.018% | +0.002% | 0.04% |
+| stage pairs (stage_pair) | 8 devices of 32 um2 | | | 0.004% | 0.000% | 0% |
+| switches (switch) | | | | 0.003% | +0.001% | 0% |
+| transconductor bias diode (gm_diode) | shared by both sides | | | 0.0001% | 0.0001% | 0% |
 | bias mirror (bias) | shared by both sides | | | 0.0001% | 0.0001% | 0% |
-| root-sum-square of the shares | | | | 0.809% | | |
-| all devices (all_on) | | | | 0.874% | +0.097% | |
+| root-sum-square of the shares | | | | 0.891% | | |
+| all devices (all_on) | | | | 0.839% | +0.058% | |
 
-The predicted share is sqrt(2) times the sensitivity times the spread of one side, because ring A and ring B each draw their own devices. The spread of a current is the kit's sigma of VT times gm/Id. The table takes 7.72 /V for the NMOS devices, the ss_cold figure of a W = 2 um, L = 8 um device at 1 uA (Review cases from the second reading of the plan, Case 5), while the output diodes and the replica mirror devices here carry 0.76 uA at the same W/L, so their predictions are rough. The tail units count as four independent units of the one-unit sensitivity, and the loads as eight of the one-load sensitivity measured on stage 1. The transconductor tails have no prediction, because the gm/Id of their stack was not measured. Their share implies a spread of 0.80% of a side's tail current.
+The predicted share is sqrt(2) times the sensitivity times the spread of one side, because ring A and ring B each draw their own devices. The spread of a current is the kit's sigma of VT times gm/Id. The table takes 7.72 /V for the NMOS devices, the ss_cold figure of a W = 2 um, L = 8 um device at 1 uA (Review cases from the second reading of the plan, Case 5), while the output diodes and the replica mirror devices here carry 0.79 uA at the same W/L. The tail units count as four independent units of the one-unit sensitivity, and the loads as eight of the one-load sensitivity measured on stage 1. The transconductor tails have no prediction, because the gm/Id of their stack was not measured. Their share implies a spread of 0.71% of a side's tail current.
 
-The measured shares and the predictions agree within 4% for the input pair and the output diodes, and within 17% for the replica mirror, the replica and the tail units. The loads read 29% above their prediction, which takes every load to have the sensitivity of stage 1's XM3. No other load was measured.
+The tail units agree with their prediction within 5%, and the other predicted lines measure 22 to 30% above their predictions. A side check printed every device's drawn threshold shift (delvto) from an operating point of each seed's all-on deck, and it accounts for most of the difference:
 
-The shares add in squares to 0.809%, and all devices together give 0.874% with a mean of +0.097%. Summed over the groups, each seed's errors give its all-on error within 0.040% (0.017% rms, `superposition_max_pct` and `superposition_rms_pct`), so the rings respond linearly to this much mismatch. The two totals still differ, because over 40 seeds the groups' errors are not uncorrelated. Computed from the study's printed samples, the correlations between groups run from -0.27 to +0.33, which is ordinary for 21 pairs of independent draws (standard error about 0.16), and their cross terms add 0.11 %² to the 0.65 %² of the shares.
+- The input pair's errors follow the difference of its two devices' draws with a correlation of 1.000 and a slope of 0.406 %/mV, against the knob's 0.400 %/mV. Over seeds 1 to 40 that difference has a sigma of 1.33 mV, against the kit's 1.06 mV, so the pair's excess is the draw. The same group over seeds 41 to 80 reads 0.440%, within 4% of the prediction, and 0.491% over all 80 (`--groups gm_pair --samples 80`).
+- The output diodes and the replica mirror devices follow the mean draw of their own stacks, whose spread is within 6% of the kit's, at 0.47 and 0.45 %/mV, where their sensitivities and 7.72 /V give 0.40 and 0.39 %/mV. Their stacks at 0.79 uA therefore work near 9 /V.
+- The replicas follow the mean draw of their stacks at 0.151 %/mV, against the 0.117 %/mV of the knob, which moves the load gates and leaves the replica stack as it is.
+
+The loads read 22% above their prediction, which takes every load to have the sensitivity of stage 1's XM3. No other load was measured.
+
+The shares add in squares to 0.891%, and all devices together give 0.839% with a mean of +0.058%. Summed over the groups, each seed's errors give its all-on error within 0.061% (0.019% rms, `superposition_max_pct` and `superposition_rms_pct`), so the rings respond linearly to this much mismatch. The two totals still differ, because over 40 seeds the groups' errors are not uncorrelated. Computed from the study's printed samples, the correlations between the seven groups with shares above 0.01% run from -0.38 to +0.21, which is ordinary for 21 pairs of independent draws (standard error about 0.16), and their cross terms take 0.089 %² from the 0.794 %² of the shares.
 
 | figure | ss_cold, schematic with mult | target |
 |---|---|---|
-| sigma, all devices | 0.874% | 1% (aim) |
-| sigma, root-sum-square of the shares | 0.809% | 1% (aim) |
-| 3 sigma, all devices | 2.62% | 4% (ring_mismatch row) |
-| mean + 3 sigma, all devices | 2.72% | 4% (ring_mismatch row) |
+| sigma, all devices | 0.839% | 1% (aim) |
+| sigma, root-sum-square of the shares | 0.891% | 1% (aim) |
+| 3 sigma, all devices | 2.52% | 4% (ring_mismatch row) |
+| mean + 3 sigma, all devices | 2.57% | 4% (ring_mismatch row) |
 
-Both totals meet the 1% aim, the all-on sigma by 13%, which is a little more than the 11% standard error of a 40-sample sigma. The row passes at ss_cold on the schematic with 1.28% to spare. signoff judges a 3sigma row on mean - 3 sigma and mean + 3 sigma (signoff's help on the specification table), so the mean counts as well. The same command on the earlier schematic, with the replica at 144 um2 and the tail ratio of 2.31, gave 1.118% all on and 0.964% as the root-sum-square.
+Both totals meet the 1% aim, the all-on sigma by 16% and the root-sum-square by 11%, which is about the 11% standard error of a 40-sample sigma. The row passes at ss_cold on the schematic with 1.43% to spare. signoff judges a 3sigma row on mean - 3 sigma and mean + 3 sigma (signoff's help on the specification table), so the mean counts as well. The same command on an earlier schematic, with the replica at 144 um2 and the tail ratio of 2.31, gave 1.118% all on and 0.964% as the root-sum-square.
 
-The study has not been run at tt or ff_hot, nor on the extracted channel.
+The samples have not been run at tt or ff_hot, nor on the extracted channel. The sensitivities and the supply current were run at all three corners.
 
 ### Sizing the dominant terms
 
-The input pair and the transconductor tails now hold over half of the variance, and the loads, the replica mirror and the output diodes hold 14 to 16% each. The loads belong to the signed-off stage, where their size also sets the swing and part of the node capacitance (Delay stage, section Devices), so they stay as they are. The kit's sigma falls as 1/sqrt(area), so doubling the gate area of the input pair and of the transconductor tails would bring their shares to about 0.31 and 0.27%, and the root-sum-square to about 0.69%. This is arithmetic on the table above and has not been simulated.
+The input pair holds 37% of the variance, and the output diodes, the replica mirror, the transconductor tails and the loads hold 12 to 17% each. The loads belong to the signed-off stage, where their size also sets the swing and part of the node capacitance (Delay stage, section Devices), so they stay as they are. The kit's sigma falls as 1/sqrt(area), so doubling the gate area of the input pair and of the transconductor tails would bring their shares to about 0.38 and 0.24%, and the root-sum-square to about 0.77%. With the input pair at its predicted 0.425% instead of its drawn 0.540%, the root-sum-square would be 0.83% as the design stands. This is arithmetic on the table above and has not been simulated.
 
 ## Current tally at every corner
 
-The sizing script's tally (section Current tally) derives every line from IREF through mirror ratios and gives 22 uA at every corner.
+The sizing script's tally (section Current tally) derives every line from IREF through mirror ratios and gives 21 uA at ISS = 2 uA and 17.4 uA at the bias chain's ISS of 1.6 uA, at every corner.
 
     tclsh sizing/ring_frequency.tcl --corner C --tally
+    tclsh sizing/ring_frequency.tcl --corner C --tally --iss 1.6e-6
 
-| block | tally at tt, ss_cold and ff_hot |
-|---|---|
-| bias mirror | 2 uA |
-| transconductor | 2 uA |
-| ring A, ring B | 8 uA each |
-| replica A, replica B | 1 uA each |
-| total | 22 uA against 25 uA |
+| block | tally at tt, ss_cold and ff_hot, ISS = 2 uA | ISS = 1.6 uA |
+|---|---|---|
+| bias mirror, MNR | 1 uA | 1 uA |
+| bias diode, MNM through MPD | 0.4 uA | 0.4 uA |
+| transconductor | 1.6 uA | 1.6 uA |
+| ring A, ring B | 8 uA each | 6.4 uA each |
+| replica A, replica B | 1 uA each | 0.8 uA each |
+| total | 21 uA against 25 uA | 17.4 uA against 25 uA |
 
-`python3 sizing/sigma_study.py --corner C --supply` runs the channel's schematic without mismatch (kit section tt, ss or ff) with EN rising at 0.1 us, zero input and IREF from VDD, and averages the VDD current over ring A's 7 measured periods.
+`python3 sizing/sigma_study.py --corner C --supply` runs the channel's schematic without mismatch (kit section tt, ss or ff) with EN rising at 0.1 us, both inputs at VDD/2 - 0.3 V and IREF from VDD, and averages the VDD current over ring A's 7 measured periods.
 
 | corner | averaged over | VDD current | row |
 |---|---|---|---|
-| tt | 0.799 to 1.775 us | 18.57 uA | at most 25 uA |
-| ss_cold | 0.744 to 1.607 us | 17.34 uA | at most 25 uA |
-| ff_hot | 0.829 to 1.876 us | 19.59 uA | at most 25 uA |
+| tt | 0.839 to 1.822 us | 18.01 uA | at most 25 uA |
+| ss_cold | 0.771 to 1.623 us | 17.35 uA | at most 25 uA |
+| ff_hot | 0.879 to 1.946 us | 18.60 uA | at most 25 uA |
 
-The schematic draws 2.4 to 4.7 uA less than the tally. The transconductor tails carry 0.76 uA at ss_cold, 0.80 uA at tt and 0.83 uA at ff_hot where the tally assumes IREF = 1 uA, and the tail units and replicas follow them (1.53, 1.67 and 1.78 uA a tail unit). These currents come from the operating points of the sensitivity runs above. The transconductor tails do not copy IREF one to one in this schematic, so the tally's assumption that mirror ratios set every line does not hold for it, and the tally overstates the current. These runs use the kit's nominal resistance and capacitance at every corner, and the degeneration resistor carries no DC current at zero input.
+The schematic draws 0.05 uA less than the tally at ISS = 1.6 uA at ss_cold, and 0.61 and 1.20 uA more at tt and ff_hot. The operating points of the sensitivity runs above give the reason. The transconductor tails carry 0.790, 0.802 and 0.811 uA at ss_cold, tt and ff_hot, close to I0 = 0.8 uA, but a tail unit carries 2.02, 2.08 and 2.14 times that (1.595, 1.670 and 1.738 uA), where the tally assumes twice I0. The rings' tail units therefore hold nearly all of the difference. Adding the tally's bias lines to the tails, tail units and replicas of these operating points gives 17.32, 17.97 and 18.55 uA, within 0.06 uA of each measured current. These runs use the kit's nominal resistance and capacitance at every corner, and the degeneration resistor carries no DC current at zero input.
