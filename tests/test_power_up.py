@@ -158,9 +158,9 @@ class FileTests(ProgressCase):
         path.write_text("\n".join(lines) + "\n")
         return path
 
-    def run_post(self, path, event="v(vdd)", fraction="0.9"):
-        return subprocess.run([sys.executable, str(POST), str(path), "--event", event, "--fraction", fraction],
-                              capture_output=True, text=True)
+    def run_post(self, path, event="v(vdd)", fraction="0.9", run_end=END):
+        return subprocess.run([sys.executable, str(POST), str(path), "--event", event, "--fraction", fraction,
+                               "--run-end", repr(run_end)], capture_output=True, text=True)
 
     def assert_fails(self, run):
         self.report(f"exit {run.returncode}: {run.stderr.strip()}")
@@ -187,12 +187,19 @@ class FileTests(ProgressCase):
         names = tuple(name for name in columns if name != "v(xdut.rb_s2n)")
         run = self.run_post(self.write(times, columns, names))
         self.assert_fails(run)
-        self.assertIn("no column v(xdut.rb_s2n)", run.stderr)
+        self.assertIn("header names", run.stderr)
+        self.assertIn("expected time v(xdut.ra_s1p)", run.stderr)
 
     def test_missing_event_column_fails(self):
         run = self.run_post(self.write(*made_up_run()), event="v(en)", fraction="0.5")
         self.assert_fails(run)
-        self.assertIn("no column v(en)", run.stderr)
+        self.assertIn("v(vdd), expected", run.stderr)
+        self.assertIn("v(en)", run.stderr)
+
+    def test_run_ending_before_the_deck_fails(self):
+        run = self.run_post(self.write(*made_up_run()), run_end=END * 1.01)
+        self.assert_fails(run)
+        self.assertIn("before the transient's end", run.stderr)
 
     def test_garbled_line_fails(self):
         path = self.write(*made_up_run())

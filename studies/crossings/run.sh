@@ -7,7 +7,7 @@ CONFIG=studies/crossings/crossings.toml
 OUT_PREFIX=build/signoff/crossings
 LOGS=build/signoff/crossings.logs
 BENCHES="ring depth headroom centre"
-DEFAULT_CORNERS="ss_3v6 ff_3v0 ss_rc_low ff_rc_high tt ss_cold ff_hot"
+DEFAULT_CORNERS="ss_3v6 ff_3v0 ss_rc_low ff_rc_high ss_3v0_hot tt ss_cold ff_hot"
 export CONFIG OUT_PREFIX LOGS
 
 # One bench at one corner

@@ -7,38 +7,13 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from channel_post import FLOOR, figure_text, read_table
-from frequency import MeasurementError, check_samples, qualified_crossings
+from channel_post import FLOOR, print_figures
+from frequency import MeasurementError, qualified_crossings
 from ring_bench import start_time
 from startup import STAGES
 
 # Stage vectors of both rings, as every power-up deck writes them
 STAGE_VECTORS = tuple(name for ring in ("A", "B") for pair in STAGES[ring] for name in pair)
-
-
-# Reading a run
-
-def read_run(path, names):
-    """Return the time and the named columns of a wrdata file written with wr_vecnames."""
-    try:
-        with open(path) as stream:
-            header = stream.readline().split()
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error.strerror}") from error
-    if not header or header[0] != "time":
-        raise MeasurementError(f"{path}: header names {' '.join(header) or 'nothing'}, expected time first")
-    absent = [name for name in names if name not in header]
-    if absent:
-        raise MeasurementError(f"{path}: no column {', '.join(absent)} in the header")
-
-    rows = read_table(path, header)
-    times = [row[0] for row in rows]
-    columns = {name: [row[header.index(name)] for row in rows] for name in names}
-    try:
-        check_samples(times, times)
-    except MeasurementError as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    return times, columns
 
 
 # The event
@@ -112,22 +87,16 @@ def main(argv=None):
     parser.add_argument("--event", required=True, help="column that marks the event, such as v(vdd)")
     parser.add_argument("--fraction", type=float, required=True,
                         help="fraction of the event column's final value at which the event happens")
+    parser.add_argument("--run-end", type=float, required=True, help="end of the deck's transient in seconds")
     arguments = parser.parse_args(argv)
     if not 0 < arguments.fraction < 1:
         parser.error(f"--fraction must lie between 0 and 1, not {arguments.fraction:g}")
 
-    try:
-        times, columns = read_run(arguments.file, STAGE_VECTORS + (arguments.event,))
-        values, notes = figures(times, columns, arguments.event, arguments.fraction)
-    except MeasurementError as error:
-        print(f"power_up.py: error: {error}", file=sys.stderr)
-        return 1
-    for note in notes:
-        print(note)
-    for name, value in values:
-        print(figure_text(name, value))
-    return 0
+    def deck_figures(times, columns):
+        return figures(times, columns, arguments.event, arguments.fraction)
 
+    return print_figures("power_up.py", arguments.file, STAGE_VECTORS + (arguments.event,), arguments.run_end,
+                         deck_figures)
 
 if __name__ == "__main__":
     sys.exit(main())
