@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist" / "stage.spice"
 
-PORTS = ["inp", "inn", "outp", "outn", "vbias", "tail_gate", "tail_source", "vdd", "vss"]
+PORTS = ["inp", "inn", "outp", "outn", "vbias", "tail_gate", "tail_source", "load_source", "vdd", "vss"]
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
@@ -16,7 +16,7 @@ PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 DEVICES = {
     "xm1": (NFET, "outn", "inp", "cs", "vss", 4.0, 4.0, 1, 2),
     "xm2": (NFET, "outp", "inn", "cs", "vss", 4.0, 4.0, 1, 2),
-    "xm3": (PFET, "outn", "vbias", "vdd", "vdd", 1.0, 8.0, 1, 1),
+    "xm3": (PFET, "outn", "vbias", "load_source", "vdd", 1.0, 8.0, 1, 1),
     "xm4": (PFET, "outp", "vbias", "vdd", "vdd", 1.0, 8.0, 1, 1),
     "xm5": (NFET, "cs", "tail_gate", "tail_source", "vss", 2.0, 8.0, 1, 2),
 }
