@@ -52,7 +52,7 @@ doc/channel.png: build/mag/channel.mag doc/picture.py
 
 # Tuning curve of the long form at tt for the channel note
 #
-# The long form's run of the extracted channel takes about half an hour of one core.
+# The long form's run of the extracted channel takes about 20 minutes of one core.
 TUNING_LONG := build/signoff/tuning_long.tt/spec/tuning_long/tt/post.log
 
 tuning-plot: doc/tuning.svg

@@ -7,7 +7,8 @@ import docutils.nodes
 import docutils.utils
 
 COLUMNS = ["Finding", "Failing case", "Severity", "Fix", "Test or run", "State"]
-FINDINGS = [f"DR-{number}" for number in range(1, 19)] + [f"Second review, case {number}" for number in range(1, 6)]
+FINDINGS = ([f"DR-{number}" for number in range(1, 28)] + [f"Second review, case {number}" for number in range(1, 6)]
+            + ["Tuning window"])
 
 
 class TableError(ValueError):
