@@ -10,25 +10,10 @@ BENCHES="ring depth headroom centre"
 DEFAULT_CORNERS="ss_3v6 ff_3v0 ss_rc_low ff_rc_high ss_3v0_hot tt ss_cold ff_hot"
 export CONFIG OUT_PREFIX LOGS
 
-# One bench at one corner
-run_one() {
-    local bench=$1 corner=$2 flags=""
-
-    # Read device currents on the schematic, because extraction renumbers devices
-    case $bench in
-        depth | headroom) flags=--schematic ;;
-    esac
-
-    echo "start $bench at $corner"
-    if signoff sim "$CONFIG" "$bench" --corner "$corner" $flags --samples 0 -j 1 \
-        --out "$OUT_PREFIX.$bench.$corner" > "$LOGS/$bench.$corner.log" 2>&1; then
-        echo "done $bench at $corner"
-    else
-        echo "FAILED $bench at $corner, see $LOGS/$bench.$corner.log"
-        return 1
-    fi
-}
-export -f run_one
+# Read device currents on the schematic, because extraction renumbers devices
+SCHEMATIC_BENCHES="depth headroom"
+export SCHEMATIC_BENCHES
+source studies/run_one.sh
 
 # Tables of figures and verdicts
 table() {

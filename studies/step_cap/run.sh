@@ -10,19 +10,7 @@ POINTS=${POINTS:-"tuning_point tuning_point_2n"}
 CORNERS=${CORNERS:-"tt ss_cold ff_hot"}
 export CONFIG OUT_PREFIX LOGS
 
-# One bench at one corner
-run_one() {
-    local bench=$1 corner=$2
-    echo "start $bench at $corner"
-    if signoff sim "$CONFIG" "$bench" --corner "$corner" --samples 0 -j 1 \
-        --out "$OUT_PREFIX.$bench.$corner" > "$LOGS/$bench.$corner.log" 2>&1; then
-        echo "done $bench at $corner"
-    else
-        echo "FAILED $bench at $corner, see $LOGS/$bench.$corner.log"
-        return 1
-    fi
-}
-export -f run_one
+source studies/run_one.sh
 
 post() {
     echo "$OUT_PREFIX.$1.$2/spec/$1/$2/post.log"
