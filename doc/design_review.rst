@@ -102,8 +102,8 @@ The five cases were run as short schematic studies, which you can repeat with ``
        - equations: 1 run at tt, about 1.6 minutes
        - faults: the supply, centre and startup rows under their patches, 5.9 minutes, and DRC and LVS of two patched copies
 
-       That is about 74 run minutes against the 65 of the budget (DR-27). The centre bench runs longer than in the previous release (2.6 against 1.55 us), because its window now reads a ring down to 3.6 MHz and starts from the running bias, and that uses up what the 1 ns cap saved. The tests in ``tests/test_centre_count.py`` run four more extracted simulations beside the sign-off. The wall time of the three timed runs of the final commit is in the pending list's strand:misses:ci_budget row while any of them is over 45 minutes.
-     - partly covered, run minutes over the budget's target
+       That is about 74 run minutes against the 65 of the budget (DR-27). The centre bench runs longer than in the previous release (2.6 against 1.55 us), because its window now reads a ring down to 3.6 MHz and starts from the running bias, and that uses up what the 1 ns cap saved. The tests in ``tests/test_centre_count.py`` run four more extracted simulations beside the sign-off. Three timed runs of commit 884a754, which runs the same benches, ran at the same time on cores 0 and 1, 2 and 3, and 4 and 5 of one machine and took 37 minutes 37 seconds, 38 minutes 5 seconds and 38 minutes 11 seconds, each with 528 tests passed. Their run minutes were 37.5 to 38.3 for the centre bench, 17.1 to 19.4 for tuning, 3.4 to 3.6 for supply, 2.2 to 2.7 for startup and 6.0 to 6.1 for the faults, about 69 in all.
+     - covered for the 45-minute budget, run minutes over the 65-minute target
    * - Second review, case 1: ring lock near balance
      - Coupling of 0.1 fF between the rings locks inputs within about 78 uV of balance, and a short transient cannot show a lock that takes about 76 us to pull in.
      - a dead zone that no row shows
@@ -216,7 +216,7 @@ The five cases were run as short schematic studies, which you can repeat with ``
      - The measured column summed to 104 CPU minutes against the 85.6 that a 42 min 49 s run can hold, and the planned work came to about 59 minutes at the slowest spread seen.
      - the CI limit
      - The table is rebuilt from each simulation's time in a CI run, the target is at most 65 run minutes, and a change that adds runs lands only when the slowest of three timed runs is under 55 minutes.
-     - The CI row (DR-13) gives each bench's run minutes from the CI run of commit 3cb4c75: about 74 run minutes, over the 65-minute target, with the centre bench at 43.1 against its 22.
+     - The CI row (DR-13) gives each bench's run minutes from the CI run of commit 3cb4c75: about 74 run minutes, over the 65-minute target, with the centre bench at 43.1 against its 22, and 69 run minutes in the three timed runs of commit 884a754. Those took 37 minutes 37 seconds to 38 minutes 11 seconds, each pinned to two cores with ``taskset``, under the 45-minute budget and the 55 minutes that DR-27 allows the slowest. The next benches must find their time in the centre bench, whose window grew to read a 3.6 MHz ring.
      - partly covered, run minutes over the target
    * - Tuning window, too short for a 4 MHz ring
      - At a slow, hot, low-supply point inside the specification's ranges ring A ran at about 4.6 MHz on the -20 mV plateau with a clean swing, and the tuning bench read it as 0 MHz and nonlin_pct as 100%, because 8 settling and 3 measured periods on a 2.5 us plateau fit only rings faster than about 4.9 MHz.

@@ -58,7 +58,7 @@ This tail mirror keeps its four-level stacks instead of arrays of the tail unit'
 | ss_cold | 2.0190 | no, 0.0010 below its lower end |
 | ff_hot | 2.1398 | yes, 0.0002 inside its upper end |
 
-These come from `signoff sim signoff/channel.toml ratio --corner C --schematic`, because the bench reads device currents, which extraction renumbers. Both rings read the same ratio. The band's ends are the ratios of the sensitivity runs rounded to two decimals, and the circuit of the tail mirror has not changed since those runs, so ss_cold misses the band only by that rounding. The case stays a listed miss (strand:misses:tail_replica_ratio in `signoff/pending`).
+These come from `signoff sim signoff/channel.toml ratio --corner C --schematic`, because the bench reads device currents, which extraction renumbers. Both rings read the same ratio. The sigma study's own operating point, a separate deck of the same schematic, gives 2.0809, 2.0189 and 2.1398 (Sizing, section Sensitivities). The band's ends are the ratios of the sensitivity runs rounded to two decimals, and the circuit of the tail mirror has not changed since those runs, so ss_cold misses the band only by that rounding. The case stays a listed miss (strand:misses:tail_replica_ratio in `signoff/pending`).
 
 ### Bias mirror
 
