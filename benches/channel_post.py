@@ -135,16 +135,14 @@ def figure_text(name, value):
     return f"{name} = {value:.9g}" if name.endswith("_mhz") else f"{name} = {value:.6g}"
 
 
-def print_figures(script, path, vectors, end, figures):
-    """Read a bench's wrdata file, print its notes and figures, and return the exit status.
+def report(script, compute):
+    """Print the notes and figures that compute() returns, and return the exit status.
 
-    figures(times, columns) returns the (name, value) pairs and the notes. A
-    file that cannot be read or measured prints one error line and returns 1.
+    compute() returns the (name, value) pairs and the notes. A run that cannot
+    be read or measured prints one error line and returns 1.
     """
     try:
-        times, columns = read_columns(path, vectors)
-        check_end(path, times, end)
-        values, notes = figures(times, columns)
+        values, notes = compute()
     except MeasurementError as error:
         print(f"{script}: error: {error}", file=sys.stderr)
         return 1
@@ -153,6 +151,19 @@ def print_figures(script, path, vectors, end, figures):
     for name, value in values:
         print(figure_text(name, value))
     return 0
+
+
+def print_figures(script, path, vectors, end, figures):
+    """Read a bench's wrdata file, print its notes and figures, and return the exit status.
+
+    figures(times, columns) returns the (name, value) pairs and the notes.
+    """
+    def compute():
+        times, columns = read_columns(path, vectors)
+        check_end(path, times, end)
+        return figures(times, columns)
+
+    return report(script, compute)
 
 
 # Input plateaus

@@ -6,7 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from channel_post import figure_text, read_table
+from channel_post import read_table, report
 from frequency import MeasurementError
 
 COLUMNS = ("v-sweep",
@@ -65,15 +65,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Modulation depth from benches/depth.sp.")
     parser.add_argument("file", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "depth.txt"))
     arguments = parser.parse_args(argv)
-    try:
-        values = figures(read_sweep(arguments.file))
-    except MeasurementError as error:
-        print(f"depth.py: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in values:
-        print(figure_text(name, value))
-    return 0
-
+    return report("depth.py", lambda: (figures(read_sweep(arguments.file)), []))
 
 if __name__ == "__main__":
     sys.exit(main())

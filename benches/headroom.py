@@ -7,7 +7,7 @@ import sys
 from collections import namedtuple
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from channel_post import figure_text, read_table
+from channel_post import read_table, report
 from frequency import MeasurementError
 
 # Sweeps of benches/headroom.sp, one file for each differential input in mV
@@ -206,16 +206,7 @@ def main(argv=None):
     except (KeyError, ValueError):
         print("headroom.py: error: no supply given (--vdd or SIGNOFF_VDD)", file=sys.stderr)
         return 1
-    try:
-        values, notes = figures(read_sweeps(arguments.folder), common_mode(vdd))
-    except MeasurementError as error:
-        print(f"headroom.py: error: {error}", file=sys.stderr)
-        return 1
-    for note in notes:
-        print(note)
-    for name, value in values:
-        print(figure_text(name, value))
-    return 0
+    return report("headroom.py", lambda: figures(read_sweeps(arguments.folder), common_mode(vdd)))
 
 
 if __name__ == "__main__":

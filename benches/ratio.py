@@ -6,7 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from channel_post import default_path, figure_text, read_table
+from channel_post import default_path, read_table, report
 from frequency import MeasurementError
 
 RINGS = (("a", "xringa"), ("b", "xringb"))
@@ -84,15 +84,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Tail-to-replica current ratio from benches/ratio.sp.")
     parser.add_argument("file", nargs="?", default=default_path("ratio.txt"))
     arguments = parser.parse_args(argv)
-    try:
-        values = figures(read_currents(arguments.file))
-    except MeasurementError as error:
-        print(f"ratio.py: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in values:
-        print(figure_text(name, value))
-    return 0
-
+    return report("ratio.py", lambda: (figures(read_currents(arguments.file)), []))
 
 if __name__ == "__main__":
     sys.exit(main())
